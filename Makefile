@@ -1,0 +1,29 @@
+PYTHON ?= python3
+CONFIG := signoff/karbiquad.toml
+CORNER ?= tt
+BENCH ?= trim
+
+.PHONY: all setup demo test sim signoff crossings clean
+
+all: demo
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+demo: setup
+	PYTHONPATH=.:benches $(PYTHON) benches/demo.py
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff:
+	signoff run $(CONFIG)
+
+crossings:
+	PYTHONPATH=.:benches $(PYTHON) benches/crossings.py
+
+clean:
+	rm -rf build .pytest_cache

@@ -1,0 +1,127 @@
+"""Decks and ngspice runs shared by the command benches."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Core voltage across Rb at tt; a run below half of it has a dead bias
+VCORE_DESIGN = float(os.environ.get("KBQ_VCORE_DESIGN", "0.0876"))
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class BenchError(Exception):
+    """A simulation that failed or gave a figure that cannot be trusted."""
+
+
+def corner():
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "name": os.environ.get("SIGNOFF_CORNER", "?"),
+        }
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run this bench through signoff") from None
+
+
+def filter_deck(title, setup, code, control, extra=""):
+    """A deck of the whole filter in its bench: supply, pin drivers, mixer source and 1 pF load."""
+    bits = " ".join(f"b{bit}={(code >> bit) & 1}" for bit in range(4))
+    return f"""{title}
+.include {setup['header']}
+.include {setup['netlist']}
+.include {ROOT}/cells/karbiquad.spice
+.include {ROOT}/benches/fixture.spice
+
+* SUPPLIES
+vdd vdd 0 {{vdd}}
+vdrv vdrv 0 {{vdd}}
+
+* EN AND CODE PINS
+.param {bits}
+ven enin 0 {{vdd}}
+xen enin en vdrv 0 kbq_pin_driver
+vc0 c0in 0 {{b0*vdd}}
+vc1 c1in 0 {{b1*vdd}}
+vc2 c2in 0 {{b2*vdd}}
+vc3 c3in 0 {{b3*vdd}}
+xc0 c0in code0 vdrv 0 kbq_pin_driver
+xc1 c1in code1 vdrv 0 kbq_pin_driver
+xc2 c2in code2 vdrv 0 kbq_pin_driver
+xc3 c3in code3 vdrv 0 kbq_pin_driver
+
+* MIXER
+.param vcm={{vdd/2}} amp=0 ftone=1meg
+vsp srcp 0 dc {{vcm}} ac 0.5 sin({{vcm}} {{amp}} {{ftone}})
+vsn srcn 0 dc {{vcm}} ac -0.5 sin({{vcm}} {{-amp}} {{ftone}})
+xmix srcp srcn inp inn kbq_mixer
+
+* FILTER AND LOAD
+xdut vdd 0 en code0 code1 code2 code3 inp inn out karbiquad
+cload out 0 1p
+{extra}
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
+def alter_code(code):
+    return "\n".join(f"alterparam b{bit}={(code >> bit) & 1}" for bit in range(4)) + "\nreset"
+
+
+def run_ngspice(setup, name, deck, minutes=10):
+    """Run one deck in the corner's folder; return its log, or raise on any failure."""
+    folder = setup["dir"]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines()
+              if re.search(r"\berror\b|singular matrix|timestep too small|no convergence", line, re.I)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice failed ({result.returncode}): {' | '.join(errors[:3])}")
+    return log
+
+
+def echoed(log, name):
+    """Values that a deck echoed as 'name = value', in order."""
+    values = [float(m.group(1)) for m in re.finditer(rf"^{re.escape(name)} = (\S+)$", log, re.M)]
+    if not values:
+        raise BenchError(f"the log has no '{name}' line")
+    return values
+
+
+def check_bias(vcore, where):
+    if not vcore > 0.5 * VCORE_DESIGN:
+        raise BenchError(f"{where}: bias did not start (v(ncore) = {vcore:.4g} V)")
+
+
+def main(body):
+    try:
+        for name, value in body():
+            print(f"{name} = {value:.6g}")
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

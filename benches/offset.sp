@@ -1,0 +1,42 @@
+karbiquad output offset at code 8
+.include cells/karbiquad.spice
+.include benches/fixture.spice
+
+* SUPPLY, EN, CODE 8
+* A core below 43.8 mV (half its design value) has not started.
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+vhigh high 0 {vdd}
+vlow low 0 0
+xen high en vdrv 0 kbq_pin_driver
+xc0 low code0 vdrv 0 kbq_pin_driver
+xc1 low code1 vdrv 0 kbq_pin_driver
+xc2 low code2 vdrv 0 kbq_pin_driver
+xc3 high code3 vdrv 0 kbq_pin_driver
+
+* QUIET MIXER
+vcm cm 0 0.9
+xmix cm cm inp inn kbq_mixer
+
+* FILTER AND LOAD
+xdut vdd 0 en code0 code1 code2 code3 inp inn out karbiquad
+cload out 0 1p
+
+.control
+set num_threads=1
+op
+let vcore = v(xdut.xbias.ncore)
+let offset = v(out) - v(xdut.vref)
+if vcore < 0.0438
+  echo "error: bias did not start"
+  quit 1
+end
+if abs(offset) > 0.1
+  echo "error: output outside vref plus or minus 100 mV"
+  quit 1
+end
+let out_mv = 1000 * offset
+echo "out_mv = $&out_mv"
+echo "vref_mv = $&v(xdut.vref)"
+.endc
+.end

@@ -1,0 +1,43 @@
+"""Settling of the core current after the supply ramp and after en rises again."""
+
+import numpy as np
+
+from harness import BenchError, VCORE_DESIGN, check_bias, corner, main
+from karbiquad import read_raw
+
+RAMP_END = 10e-6
+EN_LOW = 60e-6
+EN_HIGH = 80e-6
+STOP = 120e-6
+BAND = 0.05
+
+
+def settling(time, value, start, stop):
+    """Time after `start` from which `value` stays within 5 % of its mean over the last 5 us."""
+    final_window = (time >= stop - 5e-6) & (time <= stop)
+    final = float(np.mean(value[final_window]))
+    check_bias(final, f"start-up before {stop * 1e6:.0f} us")
+    span = (time >= start) & (time <= stop)
+    outside = np.abs(value[span] - final) > BAND * final
+    if not outside.any():
+        return 0.0, final
+    last = np.flatnonzero(outside)[-1]
+    times = time[span]
+    if last + 1 >= len(times):
+        raise BenchError(f"core current still outside 5 % at {stop * 1e6:.0f} us")
+    return float(times[last + 1] - start), final
+
+
+def figures():
+    plot = read_raw(corner()["dir"] / "startup.raw")[0]
+    time, vcore = plot.axis, plot["v(xdut.xbias.ncore)"]
+    settle, final = settling(time, vcore, RAMP_END, EN_LOW)
+    enable, again = settling(time, vcore, EN_HIGH, STOP)
+    yield "settle_us", settle * 1e6
+    yield "enable_us", enable * 1e6
+    yield "vcore_mv", final * 1e3
+    yield "vcore_design_mv", VCORE_DESIGN * 1e3
+
+
+if __name__ == "__main__":
+    main(figures)

@@ -1,0 +1,84 @@
+"""Trim bench: f0 and Q of every code, then noise, THD and idle current at the best code."""
+
+import numpy as np
+
+from harness import (BenchError, alter_code, check_bias, corner, echoed, filter_deck, main,
+                     run_ngspice)
+from karbiquad import best_code, fit_bandpass, integrate_noise, read_raw, thd_dbc
+from karbiquad.measure import MeasureError
+
+TARGET_HZ = 1.0e6
+THD_AMPLITUDE = 7.5e-3  # per side, so 30 mVpp differential
+SETTLE_PERIODS = 20
+THD_PERIODS = 10
+
+
+def search(setup):
+    steps = []
+    for code in range(16):
+        steps += [alter_code(code), "op", 'echo "ncore = $&v(xdut.xbias.ncore)"',
+                  "ac dec 40 100k 10meg", "write search.raw v(out) v(srcp) v(srcn)"]
+    deck = filter_deck("karbiquad trim search", setup, 0, "set appendwrite\n" + "\n".join(steps))
+    log = run_ngspice(setup, "search", deck)
+    for code, vcore in enumerate(echoed(log, "ncore")):
+        check_bias(vcore, f"code {code}")
+    plots = read_raw(setup["dir"] / "search.raw")
+    if len(plots) != 16:
+        raise BenchError(f"search wrote {len(plots)} of 16 AC plots")
+    fits = {}
+    for code, plot in enumerate(plots):
+        response = plot["v(out)"] / (plot["v(srcp)"] - plot["v(srcn)"])
+        try:
+            fits[code] = fit_bandpass(plot.axis.real, response)
+        except MeasureError as error:
+            raise BenchError(f"code {code}: {error}") from None
+    return fits
+
+
+def trimmed(setup, code, f0):
+    period = 1 / f0
+    stop = (SETTLE_PERIODS + THD_PERIODS) * period
+    steps = [
+        "op", 'echo "ncore = $&v(xdut.xbias.ncore)"',
+        "noise v(out) vsp dec 50 100k 10meg", "setplot noise1", "write noise.raw onoise_spectrum",
+        "tran 10n 15u 0 20n", "write idle.raw i(vdd) v(xdut.xbias.ncore)",
+        f"alterparam amp={THD_AMPLITUDE}", f"alterparam ftone={f0:.6g}", "reset",
+        f"tran {period / 400:.4g} {stop:.4g} 0 {period / 200:.4g}", "write tone.raw v(out)",
+    ]
+    deck = filter_deck("karbiquad trim at the best code", setup, code, "\n".join(steps))
+    log = run_ngspice(setup, "trimmed", deck)
+    check_bias(echoed(log, "ncore")[0], "operating point")
+
+    noise = read_raw(setup["dir"] / "noise.raw")[0]
+    idle = read_raw(setup["dir"] / "idle.raw")[0]
+    tone = read_raw(setup["dir"] / "tone.raw")[0]
+    check_bias(idle["v(xdut.xbias.ncore)"][-1], "idle transient")
+    late = idle.axis >= 10e-6
+    idd = -np.trapezoid(idle["i(vdd)"][late], idle.axis[late]) / (idle.axis[-1] - 10e-6)
+    try:
+        rms = integrate_noise(noise.axis.real, noise["onoise_spectrum"].real, 0.5e6, 2e6)
+        thd = thd_dbc(tone.axis, tone["v(out)"], f0, THD_PERIODS)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    return idd, rms, thd
+
+
+def figures():
+    setup = corner()
+    fits = search(setup)
+    code, f0 = best_code({c: fit.f0 for c, fit in fits.items()}, TARGET_HZ)
+    idd, rms, thd = trimmed(setup, code, f0)
+    yield "code", code
+    yield "f0_khz", f0 / 1e3
+    yield "q", fits[code].q
+    yield "gain_db", 20 * np.log10(abs(fits[code].gain))
+    yield "idd_ua", idd * 1e6
+    yield "noise_uvrms", rms * 1e6
+    yield "thd_dbc", thd
+    for c, fit in fits.items():
+        yield f"f0_code{c}_khz", fit.f0 / 1e3
+        yield f"q_code{c}", fit.q
+
+
+if __name__ == "__main__":
+    main(figures)

@@ -1,0 +1,38 @@
+* Wire loads: 2 fF on each internal net of a block cell, and 5 fF on each net that runs between
+* blocks here. Pins get their load from the bench.
+
+.subckt karbiquad vdd vss en code0 code1 code2 code3 inp inn out
+
+* BIAS AND TUNING
+xbias vdd vss en pbias nbias vref vrz kbq_bias
+xdac vdd vss pbias code0 code1 code2 code3 ib1 ib2 kbq_dac
+
+* BIQUAD
+xvdba1 vdd vss vref w2 z1 w1 ib1 nbias kbq_vdba1
+xvdba2 vdd vss w1 w2 z2 w2 ib2 nbias kbq_vdba2
+* C1 = 1.47 pF and C2 = 3.67 pF (r = 2.5) put code 8 near 1.0 MHz at tt
+* C1 top plate on z1, bottom plate lifted by inp
+xc1 z1 inp sky130_fd_pr__cap_mim_m3_1 w=26.94 l=26.94
+xc2 z2 vss sky130_fd_pr__cap_mim_m3_1 w=42.69 l=42.69
+* R = 224 kOhm centres Q at tt with the measured VDBA lag, same width as Rb so that
+* gm2 R tracks over corners
+xr z2 vrz vss sky130_fd_pr__res_high_po w=0.35 l=224
+
+* OUTPUT DRIVER
+xout vdd vss z2 out nbias kbq_outbuf
+
+* inn stays open because the bandpass connection drives one plate of C1
+
+* WIRE LOADS
+cw_pbias pbias vss 5f
+cw_nbias nbias vss 5f
+cw_vref vref vss 5f
+cw_vrz vrz vss 5f
+cw_ib1 ib1 vss 5f
+cw_ib2 ib2 vss 5f
+cw_z1 z1 vss 5f
+cw_z2 z2 vss 5f
+cw_w1 w1 vss 5f
+cw_w2 w2 vss 5f
+
+.ends karbiquad

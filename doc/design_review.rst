@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, against the specification alone. Each
+finding below was shown with a worked case. The fixes are in the plan and in the cells, and the
+last column names the test or run that covers the case. Rows marked pending are listed in
+``signoff/pending`` until their part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The follower gain b was left out of the filter equations. With b = 0.83 from the body
+       effect and the first transconductances of 25 and 10 uS, f0 is 0.83 MHz at tt and code 15
+       misses 1.0 MHz at ss_cold, so the trim row fails and a model without b is 20 % high.
+     - serious
+     - b enters every filter equation, gm1 and gm2 are 30 and 12 uS, the tuning range is stated
+       with b
+     - trim (f0_trimmed, tuning_low, tuning_high); vdba prints b; model_f0 pending
+   * - R2
+     - Q was not centred. The 5 kOhm source in series with C1 lowers Q to 1.82 at tt and 1.75 at
+       ff_hot, 0.1 uS at z1 takes ff_hot below 1.7, and a VDBA that meets its peaking limit with
+       its loop at 20 MHz lags enough to give Q = 2.42 at tt.
+     - serious
+     - full 1/Q expression with the source, the z conductances and the VDBA phase; R chosen
+       after the phase is measured; follower pole and DFVF loop above 30 MHz; lag spread at
+       most 1 degree per VDBA
+     - trim (q_trimmed at every corner); vdba prints phase and z resistance
+   * - R3
+     - vref as a bias current through a resistor carries about five times the core's Vt
+       mismatch, a sigma of 9 to 19 mV before the transconductor is counted.
+     - serious
+     - vref from a res_high_po divider of vdd with a MIM bypass
+     - offset (output_offset, 30 samples)
+   * - R4
+     - The start-up row could not see a dead bias: a core stuck at zero settles at once, en edges
+       were not judged, a start-up branch left on is invisible, and 30 dead offset samples give
+       a sigma of zero.
+     - serious
+     - the startup bench fails below half the design core voltage and judges en 1 to 0 to 1
+       (startup_enable); the offset bench fails outside vref plus or minus 100 mV and on a dead
+       bias; every trim analysis checks the core voltage
+     - startup (startup, startup_enable); offset; trim; the start-up fault
+   * - R5
+     - The noise budget had no follower terms; the w2 follower alone gives about 50 uVrms.
+     - moderate
+     - follower terms added, target 160 uVrms against the specification's 250
+     - trim (output_noise at every corner)
+   * - R6
+     - The trim step at ff_hot fell on the coarsest step, and the res and cap low cold crossing
+       needs code 0 at or below 0.744 MHz at typical.
+     - moderate
+     - range at typical 0.70 to 1.38 MHz (base current of 12 LSB)
+     - trim (f0_trimmed, tuning rows); crossings run outside CI, pending
+   * - R7
+     - A dummy capacitor on inn did not balance the mixer at f0.
+     - moderate
+     - inn is left unloaded; the filter answers to half of the differential input
+     - function prints gain_db
+   * - R8
+     - Command benches that start ngspice once per code would load the models 64 times a
+       corner.
+     - moderate
+     - the trim bench runs its 16 codes in one ngspice start with alterparam
+     - sign-off run time in the README
+   * - R9
+     - The rows that bind the extracted VDBA1 (f0, Q, noise, THD, start-up) sit in a
+       configuration that simulates the schematic. Layout capacitance on the DFVF and mirror
+       nodes that adds 2 degrees of lag raises Q by about 7 %, so a schematic Q of 2.2 at ss_cold
+       becomes 2.35 while q_trimmed still passes.
+     - serious
+     - a configuration of kind analog for kbq_vdba1 runs trim and startup on the whole filter
+       with the netlist extracted in that run, held to the same locked limits
+     - pending (kbq_vdba1-analog) until the layout exists
