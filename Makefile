@@ -3,7 +3,7 @@ CONFIG := signoff/karbiquad.toml
 CORNER ?= tt
 BENCH ?= trim
 
-.PHONY: all setup demo test sim signoff crossings clean
+.PHONY: all setup demo test sim signoff clean
 
 all: demo
 
@@ -21,9 +21,6 @@ sim:
 
 signoff:
 	signoff run $(CONFIG)
-
-crossings:
-	PYTHONPATH=.:benches $(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build .pytest_cache

@@ -37,6 +37,9 @@ if abs(offset) > 0.1
 end
 let out_mv = 1000 * offset
 echo "out_mv = $&out_mv"
-echo "vref_mv = $&v(xdut.vref)"
+let vref_mv = 1000 * v(xdut.vref)
+let idd_ua = -1e6 * i(vdd)
+echo "vref_mv = $&vref_mv"
+echo "idd_ua = $&idd_ua"
 .endc
 .end

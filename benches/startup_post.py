@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from harness import BenchError, VCORE_DESIGN, check_bias, corner, main
+from harness import BenchError, VCORE_DESIGN, corner, main
 from karbiquad import read_raw
 
 RAMP_END = 10e-6
@@ -13,28 +13,36 @@ BAND = 0.05
 
 
 def settling(time, value, start, stop):
-    """Time after `start` from which `value` stays within 5 % of its mean over the last 5 us."""
+    """Time after `start` from which `value` stays within 5 % of its mean over the last 5 us.
+
+    A core that ends below half its design value has not started, so it has not settled
+    within the window either: it is reported as settling at the window's end, which fails the
+    row, and the started figure drops to 0.
+    """
     final_window = (time >= stop - 5e-6) & (time <= stop)
     final = float(np.mean(value[final_window]))
-    check_bias(final, f"start-up before {stop * 1e6:.0f} us")
+    if not final > 0.5 * VCORE_DESIGN:
+        return stop - start, final, False
     span = (time >= start) & (time <= stop)
     outside = np.abs(value[span] - final) > BAND * final
     if not outside.any():
-        return 0.0, final
+        return 0.0, final, True
     last = np.flatnonzero(outside)[-1]
     times = time[span]
     if last + 1 >= len(times):
         raise BenchError(f"core current still outside 5 % at {stop * 1e6:.0f} us")
-    return float(times[last + 1] - start), final
+    return float(times[last + 1] - start), final, True
 
 
 def figures():
     plot = read_raw(corner()["dir"] / "startup.raw")[0]
     time, vcore = plot.axis, plot["v(xdut.xbias.ncore)"]
-    settle, final = settling(time, vcore, RAMP_END, EN_LOW)
-    enable, again = settling(time, vcore, EN_HIGH, STOP)
+    settle, final, started = settling(time, vcore, RAMP_END, EN_LOW)
+    enable, again, restarted = settling(time, vcore, EN_HIGH, STOP)
     yield "settle_us", settle * 1e6
     yield "enable_us", enable * 1e6
+    yield "started", int(started)
+    yield "restarted", int(restarted)
     yield "vcore_mv", final * 1e3
     yield "vcore_design_mv", VCORE_DESIGN * 1e3
 

@@ -43,9 +43,10 @@ last column names the test or run that covers the case. Rows marked pending are 
        were not judged, a start-up branch left on is invisible, and 30 dead offset samples give
        a sigma of zero.
      - serious
-     - the startup bench fails below half the design core voltage and judges en 1 to 0 to 1
-       (startup_enable); the offset bench fails outside vref plus or minus 100 mV and on a dead
-       bias; every trim analysis checks the core voltage
+     - the startup bench reports a core below half its design value as not settled within its
+       window, which fails the row, and judges en 1 to 0 to 1 (startup_enable); the offset bench
+       fails outside vref plus or minus 100 mV and on a dead bias; every trim analysis checks the
+       core voltage
      - startup (startup, startup_enable); offset; trim; the start-up fault
    * - R5
      - The noise budget had no follower terms; the w2 follower alone gives about 50 uVrms.

@@ -1,0 +1,84 @@
+Design notes
+============
+
+Failures met while the first cut was brought up, each with its cause and its fix. Figures
+name the run that showed them.
+
+Q of 2.65 with the planned R
+----------------------------
+
+With R = 700 kOhm the biquad of the two VDBAs gave Q = 2.65 and f0 = 954 kHz at tt (AC run of the
+two VDBA cells in the filter, ideal R and C, during the VDBA bring-up). The VDBAs lag by 2.6 and
+4.0 degrees at 1 MHz (transconductor plus follower), and each degree raises Q by about 4.3 %,
+somewhat more than the 3.5 % of the hand estimate. We set R to 224 kOhm, which centres Q at tt
+with the measured lag. The product x = b gm2 R drops from 7 to about 2.2, so the
+vrz error now offsets VDBA2 by about half of itself. R is drawn at the width of Rb so that
+gm2 R follows the bias over corners. The trim bench gives Q = 1.87 to 2.05 over the three
+corners (sign-off run of 2026-12-24).
+
+f0 low at code 8
+----------------
+
+The first whole-filter trim run at tt put code 8 at 933 kHz and code 15 at 1243 kHz. The
+transconductances came out 1.4 % and 3 % under target at the design currents, and the lag and
+the source resistance pull f0 down a little more. We scaled C1 and C2 down by 9 % (1.47 pF and
+3.67 pF), which keeps r = 2.5 and leaves Q alone. Code 8 is now at 1016 kHz and the span at tt is
+608 to 1352 kHz (trim bench, tt). The integrated noise rose by about 4 %.
+
+Slow vref with a 10 pF bypass
+-----------------------------
+
+A 10 pF bypass on the 0.5 uA divider needed 14 us at tt and 18 us at ss_cold to settle to 1 %
+after the supply ramp (bias bench of the block bring-up). We use 4.6 pF, which settles in 7.4 us
+at ss_cold and still puts the noise corner of the divider near 90 kHz, well below the 0.5 MHz
+band edge.
+
+Leakage of the enable switches at ff_hot
+----------------------------------------
+
+With minimum-length switches the bias block drew 26 nA with en low at ff_hot. The pull-up,
+pull-down and divider switches are now 0.5 to 1 um long, and the block draws 0.18 nA there.
+
+DAC fractions from scaled devices
+---------------------------------
+
+Current sources of other widths and lengths than the pbias unit (pfet w=1 l=4) fall in other
+model bins and moved 10 to 30 % against pbias over the corners. Every DAC source is therefore a
+copy of the unit, and fractions of a unit are series stacks of units. A five-high stack runs 1 to
+7 % above a fifth of a unit, so the ib1 to ib2 ratio is 2.41 to 2.49 instead of 2.5. This shifts
+gm2 by at most 3.5 % and is inside the Q window.
+
+Dead bias reported as an error
+------------------------------
+
+The first start-up bench stopped with an error when the core never started. A planted start-up
+fault then showed up as a crash, not as a failing row. The bench now reports a core that ends
+below half its design value as settling at the end of its window, which fails the start-up
+rows, and prints started = 0.
+
+Open: supply current with en low
+--------------------------------
+
+With en held low the filter still draws about 1.6 uA at ff_hot (operating point of the offset
+deck with en low, ff_hot). The VDBA sinks stop with ib, the DFVF control node floats low, the
+flipped device turns on, and current flows through the output devices into the NMOS mirror.
+The bias block alone draws 0.18 nA. The fix needs an enable inside each VDBA that pulls the
+control nodes to vdd, which adds a port to the VDBAs and goes through a design review first. The
+case is listed in ``signoff/pending``.
+
+Start-up without a static branch
+--------------------------------
+
+The start-up node of the bias is dynamic. It is set high while en is low and is coupled up by
+the supply ramp, and the running core discharges it, so the start-up branch carries under 1e-6
+of the core current after start. The core is restarted by every en rising edge and by a supply
+ramp of up to 1 ms. It is not restarted if the core collapses while en stays high. In a
+duty-cycled receiver en rises every cycle, which bounds that case to one cycle.
+
+Supply current in transient runs
+--------------------------------
+
+The supply current read from a transient rings by several tenths of a microampere with long
+time steps, because of the large capacitors on and near the supply. The trim bench takes the
+idle current as the mean over 5 us with steps of at most 20 ns, and it agrees with the operating
+point within 0.2 % at tt (11.68 against 11.69 uA at code 8).
