@@ -17,14 +17,14 @@ xdac vdd 0 pbias code0 code1 code2 code3 ib1 ib2 kbq_dac
 * VDBA1, p driven, n at vref, z held
 vp1 p1 vref dc 0 ac 1
 vz1 z1 0 dc 0.8 ac 0
-xvdba1 vdd 0 p1 vref z1 w1 ib1 nbias kbq_vdba1
+xvdba1 vdd 0 p1 vref z1 w1 ib1 nbias en kbq_vdba1
 * w1 drives the p gates of VDBA2 (29 fF measured) and its wire, with margin
 cw1 w1 0 80f
 
 * VDBA2, p driven, n at vref, z held
 vp2 p2 vref dc 0 ac 1
 vz2 z2 0 dc 0.8 ac 0
-xvdba2 vdd 0 p2 vref z2 w2 ib2 nbias kbq_vdba2
+xvdba2 vdd 0 p2 vref z2 w2 ib2 nbias en kbq_vdba2
 * w2 drives the n gates of both VDBAs (105 fF measured) and its wire, with margin
 cw2 w2 0 155f
 

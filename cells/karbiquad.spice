@@ -8,8 +8,8 @@ xbias vdd vss en pbias nbias vref vrz kbq_bias
 xdac vdd vss pbias code0 code1 code2 code3 ib1 ib2 kbq_dac
 
 * BIQUAD
-xvdba1 vdd vss vref w2 z1 w1 ib1 nbias kbq_vdba1
-xvdba2 vdd vss w1 w2 z2 w2 ib2 nbias kbq_vdba2
+xvdba1 vdd vss vref w2 z1 w1 ib1 nbias en kbq_vdba1
+xvdba2 vdd vss w1 w2 z2 w2 ib2 nbias en kbq_vdba2
 * C1 = 1.47 pF and C2 = 3.67 pF (r = 2.5) put code 8 near 1.0 MHz at tt
 * C1 top plate on z1, bottom plate lifted by inp
 xc1 z1 inp sky130_fd_pr__cap_mim_m3_1 w=26.94 l=26.94
@@ -34,5 +34,6 @@ cw_z1 z1 vss 5f
 cw_z2 z2 vss 5f
 cw_w1 w1 vss 5f
 cw_w2 w2 vss 5f
+cw_en en vss 5f
 
 .ends karbiquad

@@ -56,15 +56,17 @@ fault then showed up as a crash, not as a failing row. The bench now reports a c
 below half its design value as settling at the end of its window, which fails the start-up
 rows, and prints started = 0.
 
-Open: supply current with en low
---------------------------------
+Supply current with en low
+--------------------------
 
-With en held low the filter still draws about 1.6 uA at ff_hot (operating point of the offset
-deck with en low, ff_hot). The VDBA sinks stop with ib, the DFVF control node floats low, the
-flipped device turns on, and current flows through the output devices into the NMOS mirror.
-The bias block alone draws 0.18 nA. The fix needs an enable inside each VDBA that pulls the
-control nodes to vdd, which adds a port to the VDBAs and goes through a design review first. The
-case is listed in ``signoff/pending``.
+With en held low the first cut still drew 0.44 uA at tt and 1.6 uA at ff_hot (operating point of
+the whole filter with en low). The VDBA sinks stop with ib, the DFVF control node floats low, the
+flipped device turns on, and current flows through the output devices into the NMOS mirror. The
+bias block alone draws 0.18 nA. Each VDBA now has an en input and a pfet switch in series with
+each flipped device, on enb from a local inverter. A pull-up on the control node was tried in
+review and rejected, because it feeds the same path through the input device. The offstate
+bench now reads 0.24 nA at tt and 0.60 nA at ff_hot, and the trim figures moved by less than
+0.2 % (signoff sim, offstate and trim at the three corners).
 
 Start-up without a static branch
 --------------------------------

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, against the specification alone. Each
 finding below was shown with a worked case. The fixes are in the plan and in the cells, and the
 last column names the test or run that covers the case. Rows marked pending are listed in
-``signoff/pending`` until their part exists.
+``signoff/pending`` until their part exists. R10 and R11 come from the review of a later change,
+an enable input on each VDBA, which was reviewed in the same way before it was built.
 
 .. list-table::
    :header-rows: 1
@@ -79,3 +80,19 @@ last column names the test or run that covers the case. Rows marked pending are 
      - a configuration of kind analog for kbq_vdba1 runs trim and startup on the whole filter
        with the netlist extracted in that run, held to the same locked limits
      - pending (kbq_vdba1-analog) until the layout exists
+   * - R10
+     - The first form of the VDBA enable pulled the DFVF control node D to vdd with en low.
+       D then becomes the source of the input device MA, whose gate sits near ground with the
+       bias off, so current runs vdd, pull-up, MA, X, MC, mirror: 42 uA at tt and 68 uA at
+       ff_hot with en low, against 1.2 uA before the change.
+     - serious
+     - no pull-up; a pfet switch (w=2 l=0.5) in series with each flipped device, on enb from
+       an inverter inside the VDBA, so every DC path from vdd passes an open switch or an
+       unbiased sink
+     - offstate (supply_off: the whole filter with en low, and both VDBAs with p and n swept)
+   * - R11
+     - Minimum-length enable switches leak at ff_hot: 3.7 nA for 0.42/0.15 and 52 nA for 1/0.15
+       with 1.98 V across them, against 0.004 nA for 1/0.5.
+     - moderate
+     - every enable device with vdd across it is at least 0.5 um long
+     - offstate at ff_hot; vdba (gm at ff_hot)

@@ -77,11 +77,25 @@ While designing, one bench at one corner is run with
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| en | CMOS input | 1 runs the filter, 0 turns the bias off, each rising edge restarts it |
+| en | CMOS input | 1 runs the filter, 0 turns every current off, each rising edge restarts the bias |
 | code0 to code3 | CMOS input, static | tuning code, code3 is the most significant bit |
 | inp | input | bandpass input, lifts C1 through the mixer's 5 kOhm half |
 | inn | input | the mixer's other half, left open |
 | out | output | bandpass output near vref (0.12 vdd), drives 1 pF |
+
+## Blocks
+
+| cell | contents | ports | current at tt |
+|---|---|---|---|
+| kbq_bias | constant-gm beta multiplier (K = 8, Rb of 174 kOhm), dynamic start-up, en gating, vref divider, vrz replica stack | vdd vss en pbias nbias vref vrz | 2.1 uA |
+| kbq_dac | base of 12 LSB plus binary 1-2-4-8 sources of pbias units, outputs ib1 and ib2 near 5:2 | vdd vss pbias code0 code1 code2 code3 ib1 ib2 | in the VDBAs |
+| kbq_vdba1 | two PMOS-input DFVF cells, self-cascode NMOS mirror, NMOS follower, enable switches | vdd vss p n z w ib nbias en | 5.1 uA |
+| kbq_vdba2 | the same circuit at 2/5 of the transconductor current | vdd vss p n z w ib nbias en | 2.9 uA |
+| kbq_outbuf | NMOS follower, a copy of the VDBA follower, driving 1 pF | vdd vss in out nbias | 1.45 uA |
+
+The top level `cells/karbiquad.spice` holds the blocks, C1 (1.47 pF) and C2 (3.67 pF) as MIM
+capacitors and R (224 kOhm, res_high_po). The block currents are those of the block benches run
+while the blocks were brought up.
 
 ## Layout of the repository
 
