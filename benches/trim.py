@@ -19,6 +19,7 @@ def search(setup):
         steps += [alter_code(code), "op", 'echo "ncore = $&v(xdut.xbias.ncore)"',
                   "ac dec 40 100k 10meg", "write search.raw v(out) v(srcp) v(srcn)"]
     deck = filter_deck("karbiquad trim search", setup, 0, "set appendwrite\n" + "\n".join(steps))
+    (setup["dir"] / "search.raw").unlink(missing_ok=True)
     log = run_ngspice(setup, "search", deck)
     for code, vcore in enumerate(echoed(log, "ncore")):
         check_bias(vcore, f"code {code}")

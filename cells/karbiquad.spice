@@ -10,10 +10,10 @@ xdac vdd vss pbias code0 code1 code2 code3 ib1 ib2 kbq_dac
 * BIQUAD
 xvdba1 vdd vss vref w2 z1 w1 ib1 nbias en kbq_vdba1
 xvdba2 vdd vss w1 w2 z2 w2 ib2 nbias en kbq_vdba2
-* C1 = 1.47 pF and C2 = 3.67 pF (r = 2.5) put code 8 near 1.0 MHz at tt
+* C1 = 1.46 pF and C2 = 3.65 pF (r = 2.5) put code 8 near 1.0 MHz at tt
 * C1 top plate on z1, bottom plate lifted by inp
-xc1 z1 inp sky130_fd_pr__cap_mim_m3_1 w=26.94 l=26.94
-xc2 z2 vss sky130_fd_pr__cap_mim_m3_1 w=42.69 l=42.69
+xc1 z1 inp sky130_fd_pr__cap_mim_m3_1 w=26.86 l=26.86
+xc2 z2 vss sky130_fd_pr__cap_mim_m3_1 w=42.56 l=42.56
 * R = 224 kOhm centres Q at tt with the measured VDBA lag, same width as Rb so that
 * gm2 R tracks over corners
 xr z2 vrz vss sky130_fd_pr__res_high_po w=0.35 l=224

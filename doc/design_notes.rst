@@ -21,9 +21,9 @@ f0 low at code 8
 
 The first whole-filter trim run at tt put code 8 at 933 kHz and code 15 at 1243 kHz. The
 transconductances came out 1.4 % and 3 % under target at the design currents, and the lag and
-the source resistance pull f0 down a little more. We scaled C1 and C2 down by 9 % (1.47 pF and
-3.67 pF), which keeps r = 2.5 and leaves Q alone. Code 8 is now at 1016 kHz and the span at tt is
-608 to 1352 kHz (trim bench, tt). The integrated noise rose by about 4 %.
+the source resistance pull f0 down a little more. We scaled C1 and C2 down by 9.5 % (1.46 pF
+and 3.65 pF), which keeps r = 2.5 and leaves Q alone. Code 8 is now at 1020 kHz and the span at
+tt is 611 to 1358 kHz (make demo, tt). The integrated noise rose by about 4 %.
 
 Slow vref with a 10 pF bypass
 -----------------------------
