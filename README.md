@@ -24,29 +24,31 @@ depends on ratios. A 4-bit code trims the remaining RC spread through a current 
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from the sign-off run of
-2026-12-24 (`signoff run signoff/karbiquad.toml`, 5 min 2 s on 8 cores). Corners are tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
+All figures are from the schematic (no block is drawn yet), from the sign-off run of the CI
+script on a fresh clone on 2026-12-24 (`signoff run signoff/karbiquad.toml`, 313 s for the
+benches and 16 s for the fault run, 5 min 35 s for the whole `.ci/run` on 8 cores). Corners are
+tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
 res and cap low). Worst is over the three corners.
 
 | figure | specification | tt | worst | source |
 |---|---|---|---|---|
-| f0 at the best code | 960 to 1040 kHz | 1015.6 kHz (code 8) | 976.1 kHz (ff_hot, code 3) | schematic |
-| Q at the trimmed code | 1.7 to 2.3 | 1.97 | 1.87 (ff_hot) | schematic |
+| f0 at the best code | 960 to 1040 kHz | 1020.1 kHz (code 8) | 980.6 kHz (ff_hot, code 3) | schematic |
+| Q at the trimmed code | 1.7 to 2.3 | 1.97 | 1.87 (ff_hot), 2.05 (ss_cold) | schematic |
 | supply current, trimmed | at most 30 uA (15 stretch) | 11.68 uA | | schematic |
-| output noise, 0.5 to 2 MHz | at most 250 uVrms | 167.7 uVrms | 185.1 uVrms (ff_hot) | schematic |
+| output noise, 0.5 to 2 MHz | at most 250 uVrms | 168.1 uVrms | 185.6 uVrms (ff_hot) | schematic |
 | THD, 30 mVpp differential at f0 | at most -35 dBc | -55.1 dBc | -53.6 dBc (ff_hot) | schematic |
-| output offset sigma, 30 samples | at most 8 mV | 3.67 mV | | schematic |
-| bias settling after the supply ramp | at most 20 us | 0 us (settled during the ramp) | 0 us | schematic |
-| bias settling after en rises | at most 20 us | 1.92 us | 2.13 us (ss_cold) | schematic |
+| output offset sigma, 30 samples | at most 8 mV | 4.36 mV | | schematic |
+| bias settling after the supply ramp | at most 20 us | 0 us (settled during the ramp) | 0.07 us (ss_cold) | schematic |
+| bias settling after en rises | at most 20 us | 1.92 us | 2.11 us (ss_cold) | schematic |
 | VDBA gm peaking | at most 1.0 dB | 0.002 dB | 0.002 dB | schematic |
-| rejection of 0.125 and 8 MHz tones | at least 18 dB (tt), 14 dB | 24.2 dB | 20.8 dB (ss_cold) | schematic |
-| tuning span at tt, codes 0 and 15 | 750 and 1350 kHz (stretch) | 608 and 1352 kHz | | schematic |
+| rejection of 0.125 and 8 MHz tones | at least 18 dB (tt), 14 dB | 24.2 dB | 20.9 dB (ss_cold) | schematic |
+| tuning span at tt, codes 0 and 15 | 750 and 1350 kHz (stretch) | 611 and 1358 kHz | | schematic |
+| DC supply current with en low (own row) | at most 10 nA | 0.24 nA | 0.60 nA (ff_hot) | schematic |
 | model against transistors, f0 | within 3 % | not built yet | | model |
 
 The supply current at tt is 11.68 uA against the plan's budget of 13.75 uA. The passband gain
 from the differential input is -9.9 dB at tt, because the filter answers to the inp half only.
-The VDBA bench gives gm1 = 29.6 uS, gm2 = 11.9 uS, a follower gain of 0.823 and lags at 1 MHz
+The VDBA bench gives gm1 = 29.5 uS, gm2 = 11.9 uS, a follower gain of 0.823 and lags at 1 MHz
 of 3.1 and 4.1 degrees at tt. What is still open is listed in `signoff/pending`.
 
 ## Getting started
@@ -93,7 +95,7 @@ While designing, one bench at one corner is run with
 | kbq_vdba2 | the same circuit at 2/5 of the transconductor current | vdd vss p n z w ib nbias en | 2.9 uA |
 | kbq_outbuf | NMOS follower, a copy of the VDBA follower, driving 1 pF | vdd vss in out nbias | 1.45 uA |
 
-The top level `cells/karbiquad.spice` holds the blocks, C1 (1.47 pF) and C2 (3.67 pF) as MIM
+The top level `cells/karbiquad.spice` holds the blocks, C1 (1.46 pF) and C2 (3.65 pF) as MIM
 capacitors and R (224 kOhm, res_high_po). The block currents are those of the block benches run
 while the blocks were brought up.
 
