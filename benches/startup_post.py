@@ -38,7 +38,7 @@ def figures():
     plot = read_raw(corner()["dir"] / "startup.raw")[0]
     time, vcore = plot.axis, plot["v(xdut.xbias.ncore)"]
     settle, final, started = settling(time, vcore, RAMP_END, EN_LOW)
-    enable, again, restarted = settling(time, vcore, EN_HIGH, STOP)
+    enable, _, restarted = settling(time, vcore, EN_HIGH, STOP)
     yield "settle_us", settle * 1e6
     yield "enable_us", enable * 1e6
     yield "started", int(started)

@@ -94,5 +94,6 @@ an enable input on each VDBA, which was reviewed in the same way before it was b
      - Minimum-length enable switches leak at ff_hot: 3.7 nA for 0.42/0.15 and 52 nA for 1/0.15
        with 1.98 V across them, against 0.004 nA for 1/0.5.
      - moderate
-     - every enable device with vdd across it is at least 0.5 um long
+     - the series switches are 0.5 um long; the local en inverters stay at 0.42/0.15, and
+       their leakage is inside the offstate figure (0.60 nA at ff_hot)
      - offstate at ff_hot; vdba (gm at ff_hot)
