@@ -3,7 +3,7 @@ CONFIG := signoff/karbiquad.toml
 CORNER ?= tt
 BENCH ?= trim
 
-.PHONY: all setup demo test sim signoff clean
+.PHONY: all setup demo test sim signoff layout clean
 
 all: demo
 
@@ -19,7 +19,10 @@ test: setup
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff:
+layout:
+	$(PYTHON) layout/kbq_vdba1.py
+
+signoff: layout
 	signoff run $(CONFIG)
 
 clean:

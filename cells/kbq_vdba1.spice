@@ -80,17 +80,4 @@ xfollower_sink13 w nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29
 xfollower_sink14 w nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfollower_sink15 w nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOAD
-* 2 fF per internal net, ports at top level
-cw_common1 common1 vss 2f
-cw_control1 control1 vss 2f
-cw_common2 common2 vss 2f
-cw_control2 control2 vss 2f
-cw_mirror mirror vss 2f
-cw_enb enb vss 2f
-cw_supply1 supply1 vss 2f
-cw_supply2 supply2 vss 2f
-cw_mirror_input mirror_input vss 2f
-cw_mirror_output mirror_output vss 2f
-
 .ends kbq_vdba1
