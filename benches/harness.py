@@ -8,8 +8,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Core voltage across Rb at tt; a run below half of it has a dead bias
-VCORE_DESIGN = float(os.environ.get("KBQ_VCORE_DESIGN", "0.0876"))
+CORE_LEVEL = ROOT / "benches" / "core.spice"
+
+
+def core_design():
+    """Core voltage across Rb at tt, as benches/core.spice gives it to the decks."""
+    match = re.search(r"^\.csparam vcore_design=(\S+)$", CORE_LEVEL.read_text(), re.M)
+    if not match:
+        raise RuntimeError(f"{CORE_LEVEL} has no vcore_design")
+    return float(match.group(1))
+
+
+VCORE_DESIGN = core_design()
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck

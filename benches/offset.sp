@@ -1,9 +1,9 @@
 karbiquad output offset at code 8
 .include cells/karbiquad.spice
 .include benches/fixture.spice
+.include benches/core.spice
 
 * SUPPLY, EN, CODE 8
-* A core below 43.8 mV (half its design value) has not started.
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vhigh high 0 {vdd}
@@ -27,7 +27,7 @@ set num_threads=1
 op
 let vcore = v(xdut.xbias.ncore)
 let offset = v(out) - v(xdut.vref)
-if vcore < 0.0438
+if vcore < vcore_design/2
   echo "error: bias did not start"
   quit 1
 end

@@ -1,5 +1,6 @@
 karbiquad VDBA transconductance, follower gain and lag at 1 MHz, code 8
 .include benches/fixture.spice
+.include benches/core.spice
 
 * BIAS AND DAC AT CODE 8
 vdd vdd 0 {vdd}
@@ -32,7 +33,7 @@ cw2 w2 0 155f
 set num_threads=1
 op
 let vcore = v(xbias.ncore)
-if vcore < 0.0438
+if vcore < vcore_design/2
   echo "error: bias did not start"
   quit 1
 end
