@@ -3,15 +3,7 @@ karbiquad VDBA transconductance, follower gain and lag at 1 MHz, code 8
 .include benches/core.spice
 
 * BIAS AND DAC AT CODE 8
-vdd vdd 0 {vdd}
-vdrv vdrv 0 {vdd}
-vhigh high 0 {vdd}
-vlow low 0 0
-xen high en vdrv 0 kbq_pin_driver
-xc0 low code0 vdrv 0 kbq_pin_driver
-xc1 low code1 vdrv 0 kbq_pin_driver
-xc2 low code2 vdrv 0 kbq_pin_driver
-xc3 high code3 vdrv 0 kbq_pin_driver
+.include benches/code8.spice
 xbias vdd 0 en pbias nbias vref vrz kbq_bias
 xdac vdd 0 pbias code0 code1 code2 code3 ib1 ib2 kbq_dac
 

@@ -1,0 +1,72 @@
+karbiquad VDBA1 alone: transconductance peaking and lag at 1 MHz, code 8
+.include cells/kbq_bias.spice
+.include cells/kbq_dac.spice
+.include benches/fixture.spice
+.include benches/core.spice
+
+* BIAS AND DAC AT CODE 8
+.include benches/code8.spice
+xbias vdd 0 en pbias nbias vref vrz kbq_bias
+xdac vdd 0 pbias code0 code1 code2 code3 ib1 ib2 kbq_dac
+* ib2 into a diode, as VDBA2 would take it
+xib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=1.6 l=2 as=0.464 ad=0.464 ps=3.18 pd=3.18
+
+* VDBA1, p driven, n at vref, z held
+vp p vref dc 0 ac 1
+vz z 0 dc 0.8 ac 0
+xdut vdd 0 p vref z w ib1 nbias en kbq_vdba1
+* VDBA2's p gates (29 fF measured) and the wire, with margin
+cw w 0 80f
+
+.control
+set num_threads=1
+op
+let vcore = v(xbias.ncore)
+if vcore < vcore_design/2
+  echo "error: bias did not start"
+  quit 1
+end
+let vrefv = v(vref)
+set vrefs = "$&vrefv"
+
+* z level that puts w at vref
+dc vz 0.5 1.3 0.002
+let zdc = -1
+meas dc zdc when v(w)=$vrefs
+if zdc < 0
+  echo "error: no z level gives w = vref"
+  quit 1
+end
+set level = "$&zdc"
+alter @vz[dc] = $level
+
+* transconductance, current out of z into the holding source
+ac dec 40 10k 200meg
+let gm = i(vz)
+let magnitude = mag(gm)
+let phase = 180/pi*cph(gm)
+meas ac gm_1meg find magnitude at=1meg
+meas ac gm_max max magnitude from=10k to=200meg
+meas ac gm_phase find phase at=1meg
+let peak = 20*log10(gm_max/gm_1meg)
+let gm_us = 1e6*gm_1meg
+echo "gm_peak_db = $&peak"
+echo "gm_us = $&gm_us"
+set gmphase = "$&gm_phase"
+
+* follower phase and z conductance
+alter @vp[acmag] = 0
+alter @vz[acmag] = 1
+ac dec 40 10k 200meg
+let fphase = 180/pi*cph(v(w))
+let yz = -real(i(vz))
+meas ac b find vm(w) at=10k
+meas ac f_phase find fphase at=1meg
+meas ac y find yz at=10k
+let lag = -($gmphase + f_phase)
+let rz_mohm = 1e-6/y
+echo "b = $&b"
+echo "lag_deg = $&lag"
+echo "rz_mohm = $&rz_mohm"
+.endc
+.end
