@@ -3,7 +3,7 @@ CONFIG := signoff/karbiquad.toml
 CORNER ?= tt
 BENCH ?= trim
 
-.PHONY: all setup demo test sim signoff layout clean
+.PHONY: all setup demo test sim signoff layout crossings clean
 
 all: demo
 
@@ -24,6 +24,14 @@ layout:
 
 signoff: layout
 	signoff run $(CONFIG)
+
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	sed -n 's/^name = "\(.*\)"/\1/p' crossings/karbiquad.toml | xargs -P4 -I{} sh -c \
+		'signoff sim crossings/karbiquad.toml $(or $(BENCHES),vdba offstate edges trim) -j 1 \
+		--corner {} --out build/crossings/{} > build/crossings/{}.log 2>&1'; \
+	status=$$?; tail -n +1 build/crossings/*.log; exit $$status
 
 clean:
 	rm -rf build .pytest_cache

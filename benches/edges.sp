@@ -1,0 +1,37 @@
+karbiquad supply edges: 10 ms supply ramp, then a 200 us dip to 0.4 V, en high throughout
+.include cells/karbiquad.spice
+.include benches/fixture.spice
+
+* RAMP AND DIP
+* The post script reads the edges off v(vdd), so tramp, vdip and tedge may be changed with --at.
+.param tramp=10m vdip=0.4 tedge=1u
+.param tdip={tramp+100u} tback={tdip+200u+2*tedge} tstop={tback+100u}
+.csparam tstop={tstop}
+vdd vdd 0 pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+tedge} {vdip} {tback-tedge} {vdip} {tback} {vdd} {tstop} {vdd})
+
+* EN WITH THE SUPPLY, CODE 8
+* The pin drivers run from a copy of vdd, so that i(vdd) is the filter's alone.
+edrv vdrv 0 vdd 0 1
+vlow low 0 0
+xen vdrv en vdrv 0 kbq_pin_driver
+xc0 low code0 vdrv 0 kbq_pin_driver
+xc1 low code1 vdrv 0 kbq_pin_driver
+xc2 low code2 vdrv 0 kbq_pin_driver
+xc3 vdrv code3 vdrv 0 kbq_pin_driver
+
+* QUIET MIXER
+vcm cm 0 0.9
+xmix cm cm inp inn kbq_mixer
+
+* FILTER AND LOAD
+xdut vdd 0 en code0 code1 code2 code3 inp inn out karbiquad
+cload out 0 1p
+
+.control
+set num_threads=1
+save v(vdd) v(en) v(xdut.xbias.ncore) v(xdut.xbias.start) i(vdd)
++ @m.xdut.xbias.xstart_pull.msky130_fd_pr__nfet_01v8[id]
+tran 100n $&tstop 0 500n
+write edges.raw
+.endc
+.end
