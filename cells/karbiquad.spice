@@ -1,5 +1,6 @@
 * Wire loads: 2 fF on each internal net of a block cell, and 5 fF on each net that runs between
-* blocks here. Pins get their load from the bench.
+* blocks here. Pins get their load from the bench. kbq_vdba1 is drawn and carries none: its
+* extracted netlist brings its own.
 
 .subckt karbiquad vdd vss en code0 code1 code2 code3 inp inn out
 

@@ -1,0 +1,507 @@
+import os
+
+import klayout.db as db
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("kbq_vdba1")
+
+# LAYERS
+NWELL = layout.layer(64, 20)
+DIFF = layout.layer(65, 20)
+TAP = layout.layer(65, 44)
+POLY = layout.layer(66, 20)
+LICON = layout.layer(66, 44)
+NPC = layout.layer(95, 20)
+NSDM = layout.layer(93, 44)
+PSDM = layout.layer(94, 20)
+LI = layout.layer(67, 20)
+MCON = layout.layer(67, 44)
+MET1 = layout.layer(68, 20)
+VIA = layout.layer(68, 44)
+MET2 = layout.layer(69, 20)
+VIA2 = layout.layer(69, 44)
+MET3 = layout.layer(70, 20)
+LABEL = {MET1: layout.layer(68, 5), MET2: layout.layer(69, 5)}
+PIN = {MET1: layout.layer(68, 16), MET2: layout.layer(69, 16)}
+
+# RULES
+GRID = 0.005
+CUT = 0.17                 # licon and mcon
+LICON_PITCH = 0.34
+MCON_PITCH = 0.36
+STRIP = 0.29               # source or drain: licon with 0.06 to gate and to edge
+ENDCAP = 0.13
+CONTACT_GAP = {"n": 0.19, "p": 0.235}   # poly licon to ndiff, to pdiff past its implant
+DIFF_GAP = 0.27
+IMPLANT = 0.125
+WELL = 0.18
+STRAP = 0.26               # met1 over mcon and via
+TAP_WIDTH = 0.29
+TRACK = 0.48               # met2 pitch over a quad row
+TRUNK = 0.33               # met3 over via2
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def draw(layer, x1, y1=None, x2=None, y2=None):
+    if y1 is None:
+        x1, y1, x2, y2 = x1.left, x1.bottom, x1.right, x1.top
+    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    top.shapes(layer).insert(box)
+    return box
+
+
+def transistor(kind, width, length, x, y, fingers=1, orient=db.DTrans.R0, contact=True):
+    """One MOS drawn with its gates upright and contacted above; returns the li over
+    each source and drain strip (source first) and the li pad on each gate contact."""
+    place = db.DTrans(orient, db.DVector(x, y))
+
+    def local(layer, x1, y1, x2, y2):
+        return draw(layer, db.DBox(x1, y1, x2, y2).transformed(place))
+
+    extent = fingers * length + (fingers + 1) * STRIP
+    local(DIFF, 0, 0, extent, width)
+    local(PSDM if kind == "p" else NSDM, -IMPLANT, -IMPLANT, extent + IMPLANT, width + IMPLANT)
+
+    # source and drain contacts
+    count = max(1, int((width - 0.12 + CUT) / LICON_PITCH + 1e-6))
+    first = snap((width - count * LICON_PITCH + CUT) / 2)
+    last = first + (count - 1) * LICON_PITCH
+    strips = []
+    for index in range(fingers + 1):
+        left = index * (STRIP + length) + 0.06
+        for step in range(count):
+            local(LICON, left, first + step * LICON_PITCH, left + CUT, first + step * LICON_PITCH + CUT)
+        strips.append(local(LI, left, first - 0.08, left + CUT, last + CUT + 0.08))
+
+    # gates
+    pads = []
+    for index in range(fingers):
+        left = STRIP + index * (STRIP + length)
+        middle = left + length / 2
+        if not contact:
+            local(POLY, left, -ENDCAP, left + length, width + ENDCAP)
+            continue
+        bottom = width + CONTACT_GAP[kind]
+        local(POLY, left, -ENDCAP, left + length, bottom + CUT + 0.05)
+        if length < 0.33:
+            local(POLY, middle - 0.165, bottom - 0.05, middle + 0.165, bottom + CUT + 0.05)
+        local(LICON, middle - 0.085, bottom, middle + 0.085, bottom + CUT)
+        local(NPC, middle - 0.185, bottom - 0.1, middle + 0.185, bottom + CUT + 0.1)
+        pads.append(local(LI, middle - 0.165, bottom, middle + 0.165, bottom + 0.21))
+    return strips, pads
+
+
+def strap(box, low=None, high=None, near=None):
+    """mcons along an li strip under met1; near keeps the two mcons closest to a via
+    there, low and high stretch the met1"""
+    upright = box.height() >= box.width()
+    span = box.height() if upright else box.width()
+    count = max(1, int((span + 0.19) / MCON_PITCH + 1e-6))
+    start = snap((box.bottom if upright else box.left) + (span - count * MCON_PITCH + 0.19) / 2)
+    spots = [start + step * MCON_PITCH for step in range(count)]
+    if near is not None:
+        spots = sorted(spots, key=lambda spot: abs(spot + CUT / 2 - near))[:2]
+        low = near - 0.16 if low is None else min(low, near - 0.16)
+        high = near + 0.16 if high is None else max(high, near + 0.16)
+    middle = box.center()
+    for spot in spots:
+        if upright:
+            draw(MCON, middle.x - 0.085, spot, middle.x + 0.085, spot + CUT)
+        else:
+            draw(MCON, spot, middle.y - 0.085, spot + CUT, middle.y + 0.085)
+    start, stop = min(spots) - 0.06, max(spots) + CUT + 0.06
+    if stop - start < 0.33:
+        start, stop = (start + stop) / 2 - 0.165, (start + stop) / 2 + 0.165
+    start = start if low is None else min(start, low)
+    stop = stop if high is None else max(stop, high)
+    if upright:
+        return draw(MET1, middle.x - STRAP / 2, start, middle.x + STRAP / 2, stop)
+    return draw(MET1, start, middle.y - STRAP / 2, stop, middle.y + STRAP / 2)
+
+
+def mcon(box):
+    middle = box.center()
+    draw(MCON, middle.x - 0.085, middle.y - 0.085, middle.x + 0.085, middle.y + 0.085)
+    return draw(MET1, middle.x - 0.13, middle.y - 0.145, middle.x + 0.13, middle.y + 0.145)
+
+
+def via(x, y):
+    draw(VIA, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    draw(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    draw(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def via2(x, y):
+    draw(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    draw(MET2, x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    draw(MET3, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def horizontal(layer, x1, x2, y, width=0.26):
+    return draw(layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def vertical(layer, x, y1, y2, width=0.26):
+    return draw(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def tap(kind, x1, y1, x2, y2, metal=True, inset=0.12, overlap=0.0):
+    """tap stripe with licons down its middle and li end to end, optionally mcons and
+    met1; overlap runs li and met1 on into the stripes it abuts"""
+    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+    draw(TAP, x1, y1, x2, y2)
+    draw(NSDM if kind == "n" else PSDM, x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
+    upright = y2 - y1 > x2 - x1
+    start, stop = (y1, y2) if upright else (x1, x2)
+    middle = (x1 + x2) / 2 if upright else (y1 + y2) / 2
+    span = stop - start - 2 * inset
+    count = int((span + CUT) / LICON_PITCH + 1e-6)
+    first = snap(start + inset + (span - count * LICON_PITCH + CUT) / 2)
+    last = first + (count - 1) * LICON_PITCH + CUT
+    for step in range(count):
+        spot = first + step * LICON_PITCH
+        if upright:
+            draw(LICON, middle - 0.085, spot, middle + 0.085, spot + CUT)
+        else:
+            draw(LICON, spot, middle - 0.085, spot + CUT, middle + 0.085)
+    if upright:
+        draw(LI, middle - 0.085, start - overlap, middle + 0.085, stop + overlap)
+        contacts = db.DBox(middle - 0.085, first - 0.08, middle + 0.085, last + 0.08)
+    else:
+        draw(LI, start - overlap, middle - 0.085, stop + overlap, middle + 0.085)
+        contacts = db.DBox(first - 0.08, middle - 0.085, last + 0.08, middle + 0.085)
+    if metal:
+        strap(contacts, start - overlap, stop + overlap)
+
+
+def tie(strips, pads, reach=None):
+    """li joining a dummy's gate, source and drain, on sideways to reach a tap"""
+    pad = pads[0]
+    for box in strips:
+        draw(LI, box.left, min(box.bottom, pad.bottom), box.right, max(box.top, pad.top))
+    boxes = list(strips) + list(pads)
+    left = min(box.left for box in boxes)
+    right = max(box.right for box in boxes)
+    if reach is not None:
+        left, right = min(left, reach), max(right, reach)
+    draw(LI, left, pad.bottom, right, pad.top)
+
+
+def label(layer, name, box):
+    draw(PIN[layer], box)
+    top.shapes(LABEL[layer]).insert(db.DText(name, db.DTrans(box.center().x, box.center().y)))
+
+
+# INPUT QUAD
+# Sixteen w=2.5 l=1 units in three staggered rows of one n-well, every unit drawn the
+# same way round (source left, drain right, gate contact up). The outer rows hold six
+# units and the middle row four around a centre dummy, so that each group sums to the
+# centre in x and in y; the input groups, whose drains are the control nodes, sit
+# next to the centre.
+#
+#   row 2   D B E C A B E D
+#   row 1     D E A D C B D
+#   row 0   D B E C A B E D
+#
+#   A input1  gate n  drain control1      B output1  gate p  drain mirror
+#   C input2  gate p  drain control2      E output2  gate n  drain z
+#   D dummy   gate, source and drain at vdd
+#
+# Each row has a short met2 track per source or drain net into a met3 trunk over the
+# middle. Track and trunk order keep control1 from control2 and from mirror, whose
+# coupling costs the most phase.
+QUAD = ["DBECABED", "DEADCBD", "DBECABED"]
+GROUPS = {"A": ("n", "common1", "control1"), "B": ("p", "common1", "mirror"),
+          "C": ("p", "common2", "control2"), "E": ("n", "common2", "z")}
+QUAD_PITCH, ROW_PITCH = 1.85, 3.8
+QUAD_EDGE = 7.535          # inner edge of the tap stripes beside the quad
+TRACKS = ["control2", "mirror", "common1", "common2", "z", "control1"]
+TRUNKS = {"control2": -3.0, "mirror": -1.8, "common2": -0.6, "common1": 0.6, "z": 1.8, "control1": 3.0}
+RAILS = {"p": 3.18, "n": 3.58}
+CONNECTORS = {"p": -8.5, "n": 8.5}
+TOP = 11.97
+
+
+def track(level, net):
+    return level * ROW_PITCH + (RAILS[net] if net in RAILS else 0.25 + TRACK * TRACKS.index(net))
+
+
+reach = {}
+for level, pattern in enumerate(QUAD):
+    base = level * ROW_PITCH
+    for column, group in enumerate(pattern):
+        centre = (column - (len(pattern) - 1) / 2) * QUAD_PITCH
+        strips, pads = transistor("p", 2.5, 1, centre - 0.79, base)
+        if group == "D" and column in (0, len(pattern) - 1):
+            tie(strips, pads, reach=(QUAD_EDGE + 0.2) * (1 if centre > 0 else -1))
+            continue
+        if group == "D":
+            # the centre dummy reaches the left stripe through the gap above its row
+            tie(strips, pads)
+            draw(LI, pads[0].left, pads[0].top, pads[0].right, base + 3.285)
+            draw(LI, -QUAD_EDGE - 0.2, base + 3.115, pads[0].right, base + 3.285)
+            continue
+        gate, source, drain = GROUPS[group]
+        for box, net in zip(strips, (source, drain)):
+            strap(box, near=track(level, net))
+            via(box.center().x, track(level, net))
+            reach.setdefault((level, net), [TRUNKS[net]]).append(box.center().x)
+        mcon(pads[0])
+        vertical(MET1, centre, pads[0].center().y, track(level, gate))
+        via(centre, track(level, gate))
+        reach.setdefault((level, gate), [CONNECTORS[gate]]).append(centre)
+draw(PSDM, -QUAD_EDGE + 0.145, -IMPLANT, QUAD_EDGE - 0.145, 2 * ROW_PITCH + 2.5 + IMPLANT)
+
+# tracks and gate rails
+for (level, net), xs in reach.items():
+    y = track(level, net)
+    horizontal(MET2, min(xs) - 0.16, max(xs) + 0.16, y, width=0.14)
+    if net in TRUNKS:
+        via2(TRUNKS[net], y)
+    else:
+        via(CONNECTORS[net], y)
+for net in ("p", "n"):
+    vertical(MET1, CONNECTORS[net], track(0, net), track(2, net))
+P_PIN = vertical(MET2, CONNECTORS["p"], track(2, "p"), TOP)
+N_PIN = vertical(MET2, CONNECTORS["n"], track(2, "n"), TOP)
+
+# N-WELL TAPS
+# stripes beside and under the quad, ring round the well
+UNDER_QUAD = -0.415        # tap centres
+WELL_BOTTOM = -3.635
+draw(NWELL, -QUAD_EDGE - TAP_WIDTH - WELL, WELL_BOTTOM - 0.145 - WELL, QUAD_EDGE + TAP_WIDTH + WELL, TOP)
+tap("n", -QUAD_EDGE - TAP_WIDTH, 11.5, QUAD_EDGE + TAP_WIDTH, 11.79)
+tap("n", -QUAD_EDGE, UNDER_QUAD - 0.145, QUAD_EDGE, UNDER_QUAD + 0.145, inset=0.22, overlap=TAP_WIDTH / 2)
+tap("n", -QUAD_EDGE - TAP_WIDTH, WELL_BOTTOM - 0.145, QUAD_EDGE + TAP_WIDTH, WELL_BOTTOM + 0.145, metal=False)
+for side in (-1, 1):
+    tap("n", side * QUAD_EDGE, WELL_BOTTOM + 0.145, side * (QUAD_EDGE + TAP_WIDTH), 11.5,
+        inset=0.22, overlap=TAP_WIDTH / 2)
+
+# FLIPPED DEVICES AND SUPPLY SWITCHES
+# supply gate down on enb, flipped gate up to its control trunk, drain under its
+# common trunk
+COMMON_Y = -1.85
+ENB_Y = -3.19              # supply gate pads
+enb_ends = []
+for side, common, control in ((-1, "common2", "control2"), (1, "common1", "control1")):
+    inner = abs(TRUNKS[common]) - 0.145
+    supply, pads = transistor("p", 2, 0.5, side * (inner + 2.93), -0.85,
+                              orient=db.DTrans.M0 if side < 0 else db.DTrans.R180)
+    flipped, gates = transistor("p", 1, 1, side * (inner + 1.58), -2.35,
+                                orient=db.DTrans.R0 if side < 0 else db.DTrans.M90)
+    draw(PSDM, side * (inner + 2.93 + IMPLANT), -2.85 - IMPLANT, side * (inner - IMPLANT), -0.85 + IMPLANT)
+    draw(LI, supply[0].left, supply[0].bottom, supply[0].right, UNDER_QUAD)
+    link = (supply[1], flipped[0])
+    draw(LI, min(box.left for box in link), -2.2, max(box.right for box in link), -1.5)
+
+    strap(flipped[1])
+    via(TRUNKS[common], COMMON_Y)
+    via2(TRUNKS[common], COMMON_Y)
+
+    gate = gates[0].center()
+    mcon(gates[0])
+    horizontal(MET1, gate.x, gate.x + side * 0.39, gate.y, width=0.32)
+    via(gate.x + side * 0.39, gate.y)
+    horizontal(MET2, gate.x + side * 0.39, TRUNKS[control], gate.y)
+    via2(TRUNKS[control], gate.y)
+
+    mcon(pads[0])
+    via(pads[0].center().x, ENB_Y)
+    enb_ends.append(pads[0].center().x)
+
+# ENABLE
+# pfet under the quad, nfet beside the mirror; en in met1, enb in met2
+enable_p, pad_p = transistor("p", 0.42, 0.15, -7.0, -2.43, orient=db.DTrans.M0)
+enable_n, pad_n = transistor("n", 0.42, 0.15, -7.0, -8.56)
+draw(LI, -QUAD_EDGE - 0.2, enable_p[0].bottom, enable_p[0].right, enable_p[0].top)
+draw(LI, -8.915, enable_n[0].bottom, enable_n[0].right, enable_n[0].top)
+en = pad_p[0].center().x
+mcon(pad_p[0])
+mcon(pad_n[0])
+vertical(MET1, en, pad_n[0].center().y, pad_p[0].center().y)
+horizontal(MET1, en - 0.565, en, -5.6)
+via(en - 0.465, -5.6)
+EN_PIN = horizontal(MET2, -8.975, en - 0.465, -5.6)
+enb = enable_p[1].center().x
+for box in (enable_p[1], enable_n[1]):
+    strap(box)
+    via(enb, box.center().y)
+vertical(MET2, enb, enable_n[1].center().y, enable_p[1].center().y)
+horizontal(MET2, enb, max(enb_ends), ENB_Y)
+
+# SUBSTRATE TAPS
+# ring, with stripes between the bias, mirror and sink rows
+EDGE = 8.975
+PSIDE = EDGE - TAP_WIDTH
+STRIPE_1, STRIPE_2 = -7.395, -12.6
+BOTTOM_TAP = -22.86
+tap("p", -EDGE, -4.38, EDGE, -4.09, metal=False)
+tap("p", -EDGE, BOTTOM_TAP - 0.145, EDGE, BOTTOM_TAP + 0.145)
+for side in (-1, 1):
+    tap("p", side * PSIDE, BOTTOM_TAP + 0.145, side * EDGE, -4.38, inset=0.22, overlap=TAP_WIDTH / 2)
+for y in (STRIPE_1, STRIPE_2):
+    tap("p", -PSIDE, y - 0.145, PSIDE, y + 0.145, metal=False, overlap=TAP_WIDTH / 2)
+
+# BIAS
+# D diode sink2 sink1 diode D, w=2 l=2, mirrored about the centre; sources drop in li
+# to the stripe, diode drains rise to the gate bar, sink drains go to the trunks
+CONTROL_Y = -4.235
+gates, diodes = [], []
+for column, name in enumerate(["dummy", "diode", "sink2", "sink1", "diode", "dummy"]):
+    left = -8.415 + column * 2.85
+    mirrored = column < 3
+    (source, drain), pads = transistor("n", 2, 2, left + 2.58 if mirrored else left, -6.98,
+                                       orient=db.DTrans.M90 if mirrored else db.DTrans.R0)
+    if name == "dummy":
+        tie((source, drain), pads)
+        draw(LI, pads[0].left, pads[0].top, pads[0].right, CONTROL_Y)
+        continue
+    gates.append(pads[0])
+    draw(LI, source.left, STRIPE_1, source.right, source.top)
+    if name == "diode":
+        draw(LI, drain.left, drain.bottom, drain.right, pads[0].top)
+        diodes.append(drain)
+        continue
+    trunk = TRUNKS["control" + name[-1]]
+    strap(drain, high=CONTROL_Y + 0.16)
+    via(drain.center().x, CONTROL_Y)
+    horizontal(MET2, drain.center().x, trunk, CONTROL_Y)
+    via2(trunk, CONTROL_Y)
+draw(LI, diodes[0].left, gates[0].bottom, diodes[-1].right, gates[0].top)
+draw(NSDM, -8.415 - IMPLANT, -6.98 - IMPLANT, 8.415 + IMPLANT, -4.98 + IMPLANT)
+ib = gates[-1].center()
+mcon(gates[-1])
+via(ib.x, ib.y)
+IB_PIN = horizontal(MET2, ib.x, EDGE, ib.y)
+
+# OUTPUT MIRROR AND FOLLOWER
+# D lower_in upper_in upper_out lower_out D, then the follower; tops aligned so the
+# gates share one li bar, upper sources meet lower drains in li bars underneath
+MIRROR_TOP = -8.14
+UNDER_MIRROR = (-12.345, -12.175)
+Z_Y = -6.85
+x = -5.715
+units = {}
+for name, width, length, fingers in (("dummy_left", 1, 1, 1), ("input_lower", 1, 1, 1),
+                                     ("input_upper", 4, 0.5, 2), ("output_upper", 4, 0.5, 2),
+                                     ("output_lower", 1, 1, 1), ("dummy_right", 1, 1, 1),
+                                     ("follower", 4, 0.5, 2)):
+    extent = fingers * length + (fingers + 1) * STRIP
+    turned = name == "output_lower"
+    units[name] = transistor("n", width, length, x + extent if turned else x, MIRROR_TOP - width,
+                             fingers=fingers, orient=db.DTrans.M90 if turned else db.DTrans.R0)
+    x += extent + DIFF_GAP
+draw(NSDM, -7.0 - IMPLANT, MIRROR_TOP - 4 - IMPLANT, x - DIFF_GAP + IMPLANT, MIRROR_TOP + IMPLANT)
+
+for name in ("dummy_left", "dummy_right"):
+    strips, pads = units[name]
+    tie(strips, pads)
+    draw(LI, pads[0].left, pads[0].top, pads[0].right, STRIPE_1)
+
+for lower, upper in (("input_lower", "input_upper"), ("output_lower", "output_upper")):
+    (source, drain), (outer, _, inner) = units[lower][0], units[upper][0]
+    draw(LI, source.left, STRIPE_2, source.right, source.top)
+    for box in (drain, outer, inner):
+        draw(LI, box.left, UNDER_MIRROR[0], box.right, box.top)
+    draw(LI, min(box.left for box in (drain, outer, inner)), UNDER_MIRROR[0],
+         max(box.right for box in (drain, outer, inner)), UNDER_MIRROR[1])
+
+pads = [pad for name in ("input_lower", "input_upper", "output_upper", "output_lower") for pad in units[name][1]]
+bar = draw(LI, min(pad.left for pad in pads), pads[0].bottom, max(pad.right for pad in pads), pads[0].top)
+diode = units["input_upper"][0][1]
+draw(LI, diode.left, diode.bottom, diode.right, bar.top)
+mirror = db.DBox(TRUNKS["mirror"] - 0.085, bar.bottom, TRUNKS["mirror"] + 0.085, bar.top)
+mcon(mirror)
+via(TRUNKS["mirror"], mirror.center().y)
+via2(TRUNKS["mirror"], mirror.center().y)
+
+output = units["output_upper"][0][1]
+strap(output, high=Z_Y + 0.16)
+via(output.center().x, Z_Y)
+via2(TRUNKS["z"], Z_Y)
+Z_PIN = horizontal(MET2, output.center().x, EDGE, Z_Y)
+
+# follower gate on a narrow stub clear of the drain, drain to vdd
+follower, pads = units["follower"]
+draw(LI, pads[0].left, pads[0].bottom, pads[1].right, pads[0].top)
+gate = pads[0].center()
+draw(MCON, gate.x - 0.085, gate.y - 0.085, gate.x + 0.085, gate.y + 0.085)
+vertical(MET1, gate.x, gate.y - 0.145, Z_Y, width=0.23)
+via(gate.x, Z_Y)
+strap(follower[1], high=STRIPE_1 + 0.13)
+horizontal(MET1, follower[1].center().x, QUAD_EDGE + 0.145, STRIPE_1)
+vertical(MET1, QUAD_EDGE + 0.145, STRIPE_1, WELL_BOTTOM)
+
+# FOLLOWER SINK
+# fifteen w=1 l=4 units stood upright in two rows of eight and seven, each row on one
+# poly strip contacted in every gap and ended by a dummy at each side; sources face
+# the taps, drains face each other under one met1 strip
+TURNS = {("down", "left"): db.DTrans.R90, ("down", "right"): db.DTrans.M45,
+         ("up", "left"): db.DTrans.M135, ("up", "right"): db.DTrans.R270}
+W_Y = -17.73
+bars = []
+for top_y, count, facing in ((-13.015, 8, "up"), (-17.865, 7, "down")):
+    bottom_y = top_y - 4.58
+    first = -(count + 2) * 1.55 / 2 + 0.275
+    gate_y = bottom_y + 2.29
+    for position in range(count + 2):
+        left = first + position * 1.55
+        end = position in (0, count + 1)
+        side = "left" if position == 0 else "right"
+        (source, drain), pads = transistor("n", 1, 4, left + 1 if side == "left" else left,
+                                           top_y if facing == "up" else bottom_y,
+                                           orient=TURNS[(facing, side)], contact=end)
+        outer = STRIPE_2 if facing == "up" else BOTTOM_TAP
+        draw(LI, source.left, min(source.bottom, outer), source.right, max(source.top, outer))
+        if end:
+            ring = (-1 if side == "left" else 1) * (PSIDE + 0.145)
+            for box in (drain, pads[0]):
+                draw(LI, min(box.left, ring), box.bottom, max(box.right, ring), box.top)
+            continue
+        strap(drain)
+        if position < count:
+            spot = left + 1.275
+            draw(LICON, spot - 0.085, gate_y - 0.085, spot + 0.085, gate_y + 0.085)
+            draw(NPC, spot - 0.185, gate_y - 0.185, spot + 0.185, gate_y + 0.185)
+    draw(POLY, first + 1.42, bottom_y + 0.29, first + count * 1.55 + 1.13, bottom_y + 4.29)
+    bars.append(draw(LI, first + 2.66, gate_y - 0.085, spot + 0.165, gate_y + 0.085))
+# both gate bars reach back to the first contact of the upper row
+nbias = bars[0].left + 0.165
+for bar in bars:
+    draw(LI, nbias - 0.165, bar.bottom, bar.right, bar.top)
+    mcon(db.DBox(nbias - 0.085, bar.bottom, nbias + 0.085, bar.top))
+    via(nbias, bar.center().y)
+vertical(MET2, nbias, bars[1].center().y, bars[0].center().y)
+NBIAS_PIN = horizontal(MET2, -EDGE, nbias, bars[0].center().y)
+draw(NSDM, -7.475 - IMPLANT, -22.445 - IMPLANT, 7.475 + IMPLANT, -13.015 + IMPLANT)
+draw(MET1, -6.2, W_Y - 0.41, 7.82, W_Y + 0.41)
+for box in (follower[0], follower[2]):
+    strap(box, low=W_Y)
+via(7.69, W_Y)
+W_PIN = horizontal(MET2, 7.69, EDGE, W_Y)
+
+# TRUNKS
+for net, low in (("common1", COMMON_Y), ("control1", CONTROL_Y), ("mirror", mirror.center().y),
+                 ("z", Z_Y), ("control2", CONTROL_Y), ("common2", COMMON_Y)):
+    vertical(MET3, TRUNKS[net], low, track(2, net), width=TRUNK)
+
+# PORTS
+label(MET1, "vdd", db.DBox(-1, 11.515, 1, 11.775))
+label(MET1, "vss", db.DBox(-1, BOTTOM_TAP - 0.13, 1, BOTTOM_TAP + 0.13))
+label(MET2, "p", db.DBox(P_PIN.left, TOP - 0.3, P_PIN.right, TOP))
+label(MET2, "n", db.DBox(N_PIN.left, TOP - 0.3, N_PIN.right, TOP))
+label(MET2, "z", db.DBox(EDGE - 0.3, Z_PIN.bottom, EDGE, Z_PIN.top))
+label(MET2, "w", db.DBox(EDGE - 0.3, W_PIN.bottom, EDGE, W_PIN.top))
+label(MET2, "ib", db.DBox(EDGE - 0.3, IB_PIN.bottom, EDGE, IB_PIN.top))
+label(MET2, "en", db.DBox(-EDGE, EN_PIN.bottom, -EDGE + 0.3, EN_PIN.top))
+label(MET2, "nbias", db.DBox(-EDGE, NBIAS_PIN.bottom, -EDGE + 0.3, NBIAS_PIN.top))
+
+outline = top.dbbox()
+top.transform(db.DTrans(-outline.left, -outline.bottom))
+path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "kbq_vdba1.gds")
+os.makedirs(os.path.dirname(path), exist_ok=True)
+layout.write(path)
