@@ -3,14 +3,15 @@ CONFIG := signoff/karbiquad.toml
 CORNER ?= tt
 BENCH ?= trim
 
-.PHONY: all setup demo test sim signoff layout crossings clean
+.PHONY: all setup demo test sim signoff layout picture crossings clean
 
 all: demo
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-demo: setup
+demo: setup layout
+	signoff extract signoff/kbq_vdba1.toml kbq_vdba1
 	PYTHONPATH=.:benches $(PYTHON) benches/demo.py
 
 test: setup
@@ -21,6 +22,9 @@ sim:
 
 layout:
 	$(PYTHON) layout/kbq_vdba1.py
+
+picture: layout
+	$(PYTHON) layout/picture.py
 
 signoff: layout
 	signoff run $(CONFIG)

@@ -14,6 +14,15 @@ from karbiquad import best_code, read_raw
 from trim import TARGET_HZ, search
 
 CELLS = ["kbq_bias", "kbq_dac", "kbq_vdba1", "kbq_vdba2", "kbq_outbuf"]
+# drawn cells, simulated from their extraction
+EXTRACTED = {"kbq_vdba1": ROOT / "build" / "extracted" / "kbq_vdba1.spice"}
+
+
+def cell_netlist(cell):
+    path = EXTRACTED.get(cell, ROOT / "cells" / f"{cell}.spice")
+    if not path.exists():
+        raise BenchError(f"{path} is missing; make demo extracts it")
+    return path.read_text()
 
 
 def typical_setup():
@@ -26,7 +35,7 @@ def typical_setup():
     header = folder / "header.spice"
     header.write_text(f".lib {library} tt\n.temp 27\n.param vdd=1.8\n")
     netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
+    netlist.write_text("".join(cell_netlist(cell) for cell in CELLS))
     return {"header": str(header), "netlist": str(netlist), "dir": folder, "vdd": 1.8, "name": "tt"}
 
 
@@ -49,7 +58,7 @@ def main():
     axes.set_ylim(-40, 0)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("out / differential input (dB)")
-    axes.set_title(f"karbiquad at tt, schematic, codes 0 to 15 (code {code} bold)", fontsize=9)
+    axes.set_title(f"karbiquad at tt, VDBA1 extracted, codes 0 to 15 (code {code} bold)", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     figure.text(0.99, 0.01, "made by make demo (benches/demo.py)", ha="right", fontsize=6, color="0.5")
     figure.tight_layout()

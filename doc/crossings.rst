@@ -46,11 +46,10 @@ crossing has finished and every log has been printed. The trim line in a log is 
 Run
 ---
 
-We ran it on 2026-12-24 from commit 7d523b0, on the schematics of every block and the top level
-(VDBA1 has no layout yet). Note that the kbq_vdba1 schematic carries no wire loads since it was
-handed over to layout, while every other block keeps 2 fF on each internal net. The whole run of
-28 bench runs took 7 min 29 s of wall time on 8 cores (19 min 40 s of CPU time). Every bench ran
-at every crossing and no simulation failed.
+The record below is from ``make crossings`` on 2026-12-25, from commit 28b89e6, with kbq_vdba1
+simulated from its extracted layout and every other block from its schematic. The 28 bench
+runs took 6 min 9 s of wall time on 8 cores (19 min 22 s of CPU time). Every bench ran at every
+crossing, no simulation failed and the target exited 0.
 
 Trim
 ----
@@ -59,56 +58,37 @@ Trim
 crossing          code  f0 (kHz)   Q      IDD (uA)  noise        THD     f0 code 0    f0 code 15
                                                     (uVrms)      (dBc)   (kHz)        (kHz)
 ================  ====  =========  =====  ========  ===========  ======  ===========  ============
-ss_cold_vdd_high  5     1010.3     1.923  10.80     151.3        -54.7   713.0        1564.7
-ss_hot            7     990.7      2.023  13.73     188.2        -50.0   642.2        1366.4
-ff_hot_vdd_low    10    989.7      2.015  12.46     186.6        -52.7   550.1        1199.8
-ss_rc_low_cold    2     991.0      1.881  11.32     155.2        -48.7   848.5        1856.6
-ss_rc_low_hot     2     979.3      1.931  14.43     191.7        -46.4   848.3        1779.6
-ff_rc_high_cold   13    994.6      2.003  9.40      149.2        -48.1   475.1        1070.5
-ff_rc_high_hot    14    999.3      2.024  12.40     181.5        -56.5   465.4        1035.8
+ss_cold_vdd_high  5     1006.8     1.961  10.80     152.6        -54.7   710.3        1558.9
+ss_hot            7     986.8      2.068  13.72     190.1        -50.0   639.7        1361.1
+ff_hot_vdd_low    10    985.9      2.054  12.46     188.6        -52.7   547.6        1195.0
+ss_rc_low_cold    2     986.5      1.921  11.32     156.5        -48.5   844.6        1849.8
+ss_rc_low_hot     2     974.9      1.972  14.43     193.6        -46.3   844.2        1771.5
+ff_rc_high_cold   13    991.1      2.048  9.40      150.6        -48.0   473.4        1066.6
+ff_rc_high_hot    14    996.5      2.063  12.40     183.5        -56.5   463.8        1032.4
 ================  ====  =========  =====  ========  ===========  ======  ===========  ============
 
-Every crossing trims into the f0 window with Q inside 1.88 to 2.03. The trim range is used from
+Every crossing trims into the f0 window with Q inside 1.92 to 2.07. The trim range is used from
 code 2 to code 14. At ff_rc_high_hot one code is left above the best, and code 15 reaches
-1035.8 kHz, which is 7.3 % above the 960 kHz edge of the window. Any capacitance that the
-extracted layout adds to the filter eats into this margin.
+1032.4 kHz, which is 7.5 % above the 960 kHz edge of the window.
 
 VDBA
 ----
 
-================  ===============  ===============  =========  =========  ===========  ===========
-crossing          VDBA1 peaking    VDBA2 peaking    gm1 (uS)   gm2 (uS)   VDBA1 lag    VDBA2 lag
-                  (dB)             (dB)                                   (degrees)    (degrees)
-================  ===============  ===============  =========  =========  ===========  ===========
-ss_cold_vdd_high  0.0007           0.0014           34.32      13.55      2.65         3.67
-ss_hot            0.0009           0.0019           30.12      12.12      3.47         4.54
-ff_hot_vdd_low    0.0009           0.0018           26.00      10.73      3.60         4.73
-ss_rc_low_cold    0.0006           0.0014           36.63      14.36      2.75         3.67
-ss_rc_low_hot     0.0008           0.0016           35.23      14.04      3.17         4.12
-ff_rc_high_cold   **1.275**        0.0017           25.70      10.39      3.16         4.40
-ff_rc_high_hot    0.0010           0.0019           24.92      10.26      3.33         4.58
-================  ===============  ===============  =========  =========  ===========  ===========
+================  ===============  =========  =========  ===========  ===========
+crossing          peaking, both    gm1 (uS)   gm2 (uS)   VDBA1 lag    VDBA2 lag
+                  VDBAs (dB)                             (degrees)    (degrees)
+================  ===============  =========  =========  ===========  ===========
+ss_cold_vdd_high  0.0015           34.30      13.55      3.13         3.70
+ss_hot            0.0021           30.11      12.12      3.97         4.57
+ff_hot_vdd_low    0.0021           26.00      10.73      4.14         4.76
+ss_rc_low_cold    0.0015           36.62      14.36      3.21         3.70
+ss_rc_low_hot     0.0017           35.22      14.04      3.63         4.14
+ff_rc_high_cold   0.0019           25.69      10.39      3.73         4.43
+ff_rc_high_hot    0.0021           24.91      10.26      3.90         4.61
+================  ===============  =========  =========  ===========  ===========
 
-VDBA1 misses the VDBA stability row at ff_rc_high_cold. Its transconductance peaks by 1.275 dB at
-63 MHz, which is 0.275 dB over the 1.0 dB limit. The peak comes from the DFVF loop of VDBA1 and
-grows with fast devices, low temperature and high resistance (low bias current). VDBA2 shows no
-peak at any crossing. We reran the vdba bench at nearby cases to see how far the peak reaches:
-
-====================================  ===============
-case                                  VDBA1 peaking
-====================================  ===============
-ff, res and cap high, 1.98 V, -20 C   1.275 dB at 63 MHz
-ff, res and cap high, 1.62 V, -20 C   1.156 dB at 56 MHz
-ff, typical passives, 1.98 V, -20 C   0.918 dB at 67 MHz
-ff, res and cap low, 1.98 V, -20 C    0.489 dB at 75 MHz
-tt, res and cap high, 1.98 V, -20 C   0.533 dB at 60 MHz
-ff, res and cap high, 1.98 V, 27 C    0.377 dB at 60 MHz
-ff_hot (sign-off corner)              0.001 dB, no peak
-====================================  ===============
-
-In a copy of the ff_rc_high_cold deck, 2 fF from each DFVF control node of VDBA1 to vss (the wire
-load that VDBA2 still carries) removes the peak (0.0008 dB) and adds 0.11 degree of lag at 1 MHz.
-No cell was changed for this note, so the row stands missed.
+Neither VDBA peaks at any crossing. The lag of each VDBA spreads by about 1 degree over the
+crossings, which the plan allows, and Q follows it.
 
 Off state
 ---------
@@ -117,34 +97,34 @@ Off state
 crossing          whole filter      VDBAs, inputs       row
                   (nA)              swept, worst (nA)
 ================  ================  ==================  =======
-ss_cold_vdd_high  0.104             0.253               met
-ss_hot            0.188             0.402               met
-ff_hot_vdd_low    0.239             0.514               met
-ss_rc_low_cold    0.079             0.191               met
-ss_rc_low_hot     0.188             0.402               met
-ff_rc_high_cold   0.106             0.254               met
-ff_rc_high_hot    0.269             0.596               met
+ss_cold_vdd_high  0.106             0.256               met
+ss_hot            0.187             0.400               met
+ff_hot_vdd_low    0.238             0.512               met
+ss_rc_low_cold    0.081             0.193               met
+ss_rc_low_hot     0.187             0.400               met
+ff_rc_high_cold   0.108             0.257               met
+ff_rc_high_hot    0.269             0.595               met
 ================  ================  ==================  =======
 
 Edges
 -----
 
-================  ==========  ==========  =======  ============  ============  ==============
-crossing          after ramp  after dip   started  core after    core after    start-up pull
-                  (us)        (us)                 ramp (mV)     dip (mV)      after start (fA)
-================  ==========  ==========  =======  ============  ============  ==============
-ss_cold_vdd_high  0           1.64        both     81.5          81.5          0.38
-ss_hot            0           2.16        both     107.2         107.2         427
-ff_hot_vdd_low    0           2.13        both     96.3          96.3          1195
-ss_rc_low_cold    0           1.80        both     81.1          81.1          0.35
-ss_rc_low_hot     0           1.87        both     108.6         108.6         425
-ff_rc_high_cold   0           2.02        both     71.4          71.4          1.7
-ff_rc_high_hot    0           1.78        both     97.2          97.2          1272
-================  ==========  ==========  =======  ============  ============  ==============
+================  ==========  ==========  =======  ============  ==============
+crossing          after ramp  after dip   started  core after    start-up pull
+                  (us)        (us)                 start (mV)    after start (fA)
+================  ==========  ==========  =======  ============  ==============
+ss_cold_vdd_high  0           1.63        both     81.5          0.38
+ss_hot            0           2.13        both     107.2         427
+ff_hot_vdd_low    0           2.12        both     96.3          1195
+ss_rc_low_cold    0           1.80        both     81.1          0.35
+ss_rc_low_hot     0           1.87        both     108.6         425
+ff_rc_high_cold   0           1.93        both     71.4          1.7
+ff_rc_high_hot    0           1.85        both     97.2          1272
+================  ==========  ==========  =======  ============  ==============
 
 The core starts during the 10 ms ramp and comes back within 2.2 us of the end of the dip at
-every crossing. The edges bench has no row of its own yet. The current left in the start-up pull
-device rises to about 1.3 pA at 85 C on ff, which is leakage of the pull device.
+every crossing. The current left in the start-up pull device rises to about 1.3 pA at 85 C on
+ff, which is leakage of the pull device and below 1e-5 of the core current.
 
 Rows
 ----
@@ -153,14 +133,39 @@ Every row of the sign-off configuration whose bench ran was judged at every cros
 ``--corner`` a crossing takes the place of each row's own corners, so the rows that the
 specification sets at typical only (supply current and the two tuning rows) are judged here too.
 
-- f0 at the best code, Q at the trimmed code, output noise, THD, supply current (30 uA) and DC
-  supply current with en low are met at every crossing.
-- The VDBA stability row is missed at ff_rc_high_cold by 0.275 dB (1.275 dB against at most
-  1.0 dB) and met at the other six.
+- f0 at the best code, Q at the trimmed code, output noise, THD, supply current (30 uA), VDBA
+  stability, DC supply current with en low and both supply-edge rows are met at every crossing.
 - The stretch supply current row (15 uA) is met at every crossing, with 14.43 uA at
   ss_rc_low_hot the highest.
 - The stretch tuning rows, which the specification sets at typical, are missed where the RC
-  spread moves the span as expected. Code 0 stays above 750 kHz at ss_rc_low_cold (848.5 kHz)
-  and ss_rc_low_hot (848.3 kHz). Code 15 stays below 1350 kHz at ff_hot_vdd_low (1199.8 kHz),
-  ff_rc_high_cold (1070.5 kHz) and ff_rc_high_hot (1035.8 kHz). These do not count against the
+  spread moves the span as expected. Code 0 stays above 750 kHz at ss_rc_low_cold (844.6 kHz)
+  and ss_rc_low_hot (844.2 kHz). Code 15 stays below 1350 kHz at ff_hot_vdd_low (1195.0 kHz),
+  ff_rc_high_cold (1066.6 kHz) and ff_rc_high_hot (1032.4 kHz). These do not count against the
   crossings.
+
+Schematic run before the layout
+-------------------------------
+
+The first crossings run, on 2026-12-24 from commit 7d523b0, simulated every block from its
+schematic. The kbq_vdba1 schematic had lost its 2 fF wire loads when it was handed over to
+layout. That run found VDBA1 peaking by 1.275 dB at 63 MHz at ff_rc_high_cold, 0.275 dB over the
+1.0 dB stability row. Its trimmed Q was 0.04 to 0.05 lower and its f0 0.3 to 0.5 % higher than
+in the table above at every crossing.
+The peak came from the DFVF loop of VDBA1, which is least damped with fast devices, low
+temperature and the low bias current of high resistance:
+
+====================================  ===============
+case (vdba bench, VDBA1 schematic)    VDBA1 peaking
+====================================  ===============
+ff, res and cap high, 1.98 V, -20 C   1.275 dB at 63 MHz
+ff, res and cap high, 1.62 V, -20 C   1.156 dB at 56 MHz
+ff, typical passives, 1.98 V, -20 C   0.918 dB at 67 MHz
+ff, res and cap low, 1.98 V, -20 C    0.489 dB at 75 MHz
+tt, res and cap high, 1.98 V, -20 C   0.533 dB at 60 MHz
+ff, res and cap high, 1.98 V, 27 C    0.377 dB at 60 MHz
+====================================  ===============
+
+In a copy of the deck, 2 fF from each DFVF control node of VDBA1 to vss removed the peak. The
+drawn cell carries about 7 fF on each control node, and the crossing is now a corner of
+``signoff/kbq_vdba1.toml``, where the stability row judges the extracted cell in every CI run
+(0.002 dB). The design notes keep the case.

@@ -72,10 +72,24 @@ Start-up without a static branch
 --------------------------------
 
 The start-up node of the bias is dynamic. It is set high while en is low and is coupled up by
-the supply ramp, and the running core discharges it, so the start-up branch carries under 1e-6
-of the core current after start. The core is restarted by every en rising edge and by a supply
-ramp of up to 1 ms. It is not restarted if the core collapses while en stays high. In a
-duty-cycled receiver en rises every cycle, which bounds that case to one cycle.
+the supply through its 50 fF capacitor, and the running core discharges it. The first cut
+claimed a restart only for supply ramps of up to 1 ms, without a run behind the limit. The
+edges bench (``signoff sim signoff/karbiquad.toml edges`` at tt, ss_cold and ff_hot, and by
+hand with ``--at``) shows that with en tied to the supply the core starts during 1, 10 and
+100 ms ramps and has settled before the ramp ends. The start node follows the supply to 0.75
+to 0.9 of it, and at ff_hot with a 100 ms ramp the core comes up on leakage alone. After
+200 us dips of vdd to 0, 0.4 and 0.7 V with en held high, the core is back within 3 us of the
+supply's return at every corner (0.9 to 3.0 us), and dips with 100 us and 1 ms edges pass too,
+because the returning supply lifts the start node again. The 10 ms ramp and the 0.4 V dip are
+rows at every corner (startup_slow_ramp, startup_dip). After start the branch carries 0.35 fA
+at ss_cold, 30 fA at tt and 1.3 pA at ff_hot, about 2e-6 of the core current at worst, so no
+static branch was added.
+
+One case is still not covered. A core forced off while the supply and en both stay high
+(nbias and pbias held at their rails for 10 us in a hand-edited copy of the edges deck) stayed
+off for the next 2 ms at all three corners. Such a collapse needs an upset of the core nodes
+themselves, because a supply dip, the usual cause, restarts the core as shown above. In a
+duty-cycled receiver en rises every cycle, which bounds the case to one cycle.
 
 Supply current in transient runs
 --------------------------------
@@ -84,3 +98,28 @@ The supply current read from a transient rings by several tenths of a microamper
 time steps, because of the large capacitors on and near the supply. The trim bench takes the
 idle current as the mean over 5 us with steps of at most 20 ns, and it agrees with the operating
 point within 0.2 % at tt (11.68 against 11.69 uA at code 8).
+
+DFVF loop of VDBA1 without wire loads
+-------------------------------------
+
+When kbq_vdba1 went to layout its schematic lost the 2 fF wire load on each internal net. The
+crossings run on that schematic (``make crossings`` on 2026-12-24, doc/crossings.rst) found
+the VDBA1 transconductance peaking by 1.275 dB at 63 MHz at ff with res and cap high, 1.98 V
+and -20 C, against the 1.0 dB limit. The DFVF loop is fastest with fast devices and cold, and
+least damped at the low bias current of high resistance. A copy of the deck with 2 fF from each
+control node to vss removed the peak. The drawn cell puts about 7 fF on each control node, and
+its extraction peaks by 0.002 dB at that crossing (``signoff sim signoff/kbq_vdba1.toml vdba1
+--corner ff_rc_high_cold``). We keep the crossing as a fourth corner of the kbq_vdba1
+configuration, where the stability row judges the extraction in every CI run.
+
+Control and mirror capacitance of the first layout
+--------------------------------------------------
+
+The first layout of kbq_vdba1 ran each quad row into long buses with their connections at the
+sides of the array. That put 14 to 17 fF on the control and mirror nodes and added 1.33 degrees
+of lag at 1 MHz over the schematic, which would raise Q by about 5 %. The nets now leave each
+row on short met2 tracks into met3 trunks over the middle of the array, ordered so that
+control1 is never next to control2 or mirror, whose coupling costs the most phase (0.10 and
+0.08 degree per fF, against 0.025 degree per fF to ground). The drawn cell has 7.1 fF on each
+control node and 11.9 fF on mirror, and lags by 3.36 degrees at tt against 2.84 for the
+schematic without wire loads (vdba1 bench, extracted and ``--schematic``).

@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, against the specification al
 finding below was shown with a worked case. The fixes are in the plan and in the cells, and the
 last column names the test or run that covers the case. Rows marked pending are listed in
 ``signoff/pending`` until their part exists. R10 and R11 come from the review of a later change,
-an enable input on each VDBA, which was reviewed in the same way before it was built.
+an enable input on each VDBA, which was reviewed in the same way before it was built. R12 to R15
+come from a review of the first cut's corners, benches and crossings, and each changed a bench,
+a configuration or a cell.
 
 .. list-table::
    :header-rows: 1
@@ -77,9 +79,13 @@ an enable input on each VDBA, which was reviewed in the same way before it was b
        nodes that adds 2 degrees of lag raises Q by about 7 %, so a schematic Q of 2.2 at ss_cold
        becomes 2.35 while q_trimmed still passes.
      - serious
-     - a configuration of kind analog for kbq_vdba1 runs trim and startup on the whole filter
-       with the netlist extracted in that run, held to the same locked limits
-     - pending (kbq_vdba1-analog) until the layout exists
+     - kbq_vdba1 is drawn, and its layout is listed in the models configuration, so every bench
+       there (function, trim, offset, startup, edges, vdba, offstate, qspread) simulates the
+       netlist extracted in that run; a configuration of kind analog signs off the cell alone
+       with DRC, LVS, extraction and vdba1_stability
+     - sign-off runs of signoff/karbiquad.toml and signoff/kbq_vdba1.toml in CI (README
+       results); the extracted cell lags 0.5 degree more than its schematic and Q rises from
+       1.97 to 2.00 at tt
    * - R10
      - The first form of the VDBA enable pulled the DFVF control node D to vdd with en low.
        D then becomes the source of the input device MA, whose gate sits near ground with the
@@ -97,3 +103,33 @@ an enable input on each VDBA, which was reviewed in the same way before it was b
      - the series switches are 0.5 um long; the local en inverters stay at 0.42/0.15, and
        their leakage is inside the offstate figure (0.60 nA at ff_hot)
      - offstate at ff_hot; vdba (gm at ff_hot)
+   * - R12
+     - The start-up rows see a 10 us supply ramp and en edges only. A 10 ms ramp couples little
+       charge onto the dynamic start node, and a dip of vdd with en held high has no en edge,
+       so a core left dead by either passes every row.
+     - moderate
+     - the edges bench ramps the supply over 10 ms with en tied to vdd, then dips vdd to 0.4 V
+       for 200 us; both settling times are rows at every corner; a static branch was not
+       needed (doc/design_notes.rst)
+     - edges (startup_slow_ramp, startup_dip); crossings run
+   * - R13
+     - Trim corrects f0 but not Q, which rests on the DAC's 5:2 ratio, gm2 R and the VDBA lag.
+       A mismatch sample could take Q out of 1.7 to 2.3 while every corner passes.
+     - moderate
+     - AC bench of the whole filter at code 8 with 30 fixed-seed mismatch samples; every
+       sample's Q is held to the specification's window, and f0 of each sample is printed
+     - qspread (q_mismatch)
+   * - R14
+     - The dead-bias threshold could be moved by an environment variable of the bench harness,
+       and the decks carried the same level as a typed-in constant, so the two could part.
+     - minor
+     - one include, benches/core.spice, gives the design core voltage to the decks with
+       .csparam, and the harness reads the same line
+     - offset, vdba, vdba1, trim, startup, edges; the startup_gate fault
+   * - R15
+     - The crossings run found the VDBA1 schematic without wire loads peaking by 1.275 dB at
+       ff with res and cap high, 1.98 V and -20 C, where the DFVF loop is least damped.
+     - serious
+     - the drawn cell puts about 7 fF on each control node and its extraction peaks by 0.002 dB
+       there; the crossing is a fourth corner of the kbq_vdba1 configuration
+     - vdba1 (vdba1_stability at ff_rc_high_cold, extracted); doc/crossings.rst
