@@ -24,32 +24,46 @@ depends on ratios. A 4-bit code trims the remaining RC spread through a current 
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from the sign-off run of the CI
-script on a fresh clone on 2026-12-24 (`signoff run signoff/karbiquad.toml`, 313 s for the
-benches and 16 s for the fault run, 5 min 35 s for the whole `.ci/run` on 8 cores). Corners are
-tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
-res and cap low). Worst is over the three corners.
+The figures are from the CI script run on a fresh clone with an empty HOME on 2026-12-25
+(`bash .ci/run`, which runs `signoff run` on `signoff/karbiquad.toml` and
+`signoff/kbq_vdba1.toml`; 180 s for the whole script on 8 cores). kbq_vdba1 is drawn, and every
+bench of the filter simulates its netlist extracted in that run, with the other blocks from
+their schematics; the source column calls this "VDBA1 extracted". Corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
+Worst is over the three corners.
 
 | figure | specification | tt | worst | source |
 |---|---|---|---|---|
-| f0 at the best code | 960 to 1040 kHz | 1020.1 kHz (code 8) | 980.6 kHz (ff_hot, code 3) | schematic |
-| Q at the trimmed code | 1.7 to 2.3 | 1.97 | 1.87 (ff_hot), 2.05 (ss_cold) | schematic |
-| supply current, trimmed | at most 30 uA (15 stretch) | 11.68 uA | | schematic |
-| output noise, 0.5 to 2 MHz | at most 250 uVrms | 168.1 uVrms | 185.6 uVrms (ff_hot) | schematic |
-| THD, 30 mVpp differential at f0 | at most -35 dBc | -55.1 dBc | -53.6 dBc (ff_hot) | schematic |
-| output offset sigma, 30 samples | at most 8 mV | 4.36 mV | | schematic |
-| bias settling after the supply ramp | at most 20 us | 0 us (settled during the ramp) | 0.07 us (ss_cold) | schematic |
-| bias settling after en rises | at most 20 us | 1.92 us | 2.11 us (ss_cold) | schematic |
-| VDBA gm peaking | at most 1.0 dB | 0.002 dB | 0.002 dB | schematic |
-| rejection of 0.125 and 8 MHz tones | at least 18 dB (tt), 14 dB | 24.2 dB | 20.9 dB (ss_cold) | schematic |
-| tuning span at tt, codes 0 and 15 | 750 and 1350 kHz (stretch) | 611 and 1358 kHz | | schematic |
-| DC supply current with en low (own row) | at most 10 nA | 0.24 nA | 0.60 nA (ff_hot) | schematic |
+| f0 at the best code | 960 to 1040 kHz | 1016.6 kHz (code 8) | 976.4 kHz (ff_hot, code 3) | VDBA1 extracted |
+| Q at the trimmed code | 1.7 to 2.3 | 2.00 | 1.90 (ff_hot), 2.08 (ss_cold) | VDBA1 extracted |
+| supply current, trimmed | at most 30 uA (15 stretch) | 11.67 uA | | VDBA1 extracted |
+| output noise, 0.5 to 2 MHz | at most 250 uVrms | 169.3 uVrms | 187.0 uVrms (ff_hot) | VDBA1 extracted |
+| THD, 30 mVpp differential at f0 | at most -35 dBc | -55.1 dBc | -53.6 dBc (ff_hot) | VDBA1 extracted |
+| output offset sigma, 30 samples | at most 8 mV | 4.52 mV | | VDBA1 extracted |
+| bias settling after a 10 us supply ramp | at most 20 us | 0 us (settled during the ramp) | 0.05 us (ss_cold) | VDBA1 extracted |
+| bias settling after en rises | at most 20 us | 1.92 us | 2.11 us (ss_cold) | VDBA1 extracted |
+| bias settling after a 10 ms ramp, en tied to vdd (own row) | at most 20 us | 0 us | 0 us | VDBA1 extracted |
+| bias settling after a 200 us dip to 0.4 V (own row) | at most 20 us | 1.60 us | 2.13 us (ss_cold) | VDBA1 extracted |
+| Q at code 8, 30 mismatch samples (own row) | every sample 1.7 to 2.3 | 1.87 to 2.19 | | VDBA1 extracted |
+| VDBA gm peaking | at most 1.0 dB | 0.002 dB | 0.002 dB | VDBA1 extracted |
+| VDBA1 gm peaking, cell alone | at most 1.0 dB | 0.002 dB | 0.002 dB (also at ff, res and cap high, -20 C) | extracted |
+| rejection of 0.125 and 8 MHz tones | at least 18 dB (tt), 14 dB | 24.3 dB | 20.9 dB (ss_cold) | VDBA1 extracted |
+| tuning span at tt, codes 0 and 15 | 750 and 1350 kHz (stretch) | 609 and 1354 kHz | | VDBA1 extracted |
+| DC supply current with en low (own row) | at most 10 nA | 0.24 nA | 0.60 nA (ff_hot) | VDBA1 extracted |
+| kbq_vdba1 DRC (KLayout and Magic), LVS | zero errors, match | pass | | layout |
+| kbq_vdba1 area (reported, not bound) | | 638.8 um2 (18.2 x 35.1 um) | | layout |
 | model against transistors, f0 | within 3 % | not built yet | | model |
 
-The supply current at tt is 11.68 uA against the plan's budget of 13.75 uA. The passband gain
-from the differential input is -9.9 dB at tt, because the filter answers to the inp half only.
-The VDBA bench gives gm1 = 29.5 uS, gm2 = 11.9 uS, a follower gain of 0.823 and lags at 1 MHz
-of 3.1 and 4.1 degrees at tt. What is still open is listed in `signoff/pending`.
+The supply current at tt is 11.67 uA against the plan's budget of 13.75 uA. The passband gain
+from the differential input is -9.8 dB at tt, because the filter answers to the inp half only.
+The VDBA bench gives gm1 = 29.5 uS, gm2 = 11.9 uS, a follower gain of 0.822 and lags at 1 MHz
+of 3.5 and 4.1 degrees at tt. The drawn VDBA1 lags 0.5 degree more than its schematic, which
+raised Q at tt from 1.97 to 2.00. Over the 30 mismatch samples f0 at code 8 spreads from 899 to
+1114 kHz (sigma 60 kHz, 6 %), which the trim code takes up; Q spreads with a sigma of 0.072.
+
+The crossings of the supply and temperature ranges with the process and passive corners are
+run outside CI by `make crossings`, and doc/crossings.rst records them. In its run of 2026-12-25,
+with VDBA1 extracted, every binding row holds at all seven crossings. What is still open is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -60,19 +74,39 @@ make demo    # the whole filter at tt: f0, Q and gain of all 16 codes, and doc/r
 make test    # the measurement code's tests
 ```
 
-Both install the Python packages of `requirements.txt` first. The demo needs ngspice and the
-SKY130 kit under `PDK_ROOT`. `doc/response.png` is written by `make demo`.
+Both install the Python packages of `requirements.txt` first. The demo needs ngspice, the
+SKY130 kit under `PDK_ROOT` and the `signoff` command, because it draws kbq_vdba1 and simulates
+its extraction. `doc/response.png` is written by `make demo`.
 
 ![response at tt](doc/response.png)
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges the benches against the specification's
-limits at every corner. `make signoff` runs it whole. Only a last line of `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list
-(`signoff/pending`). `signoff/karbiquad.limits.toml` is a locked copy and is never edited.
-While designing, one bench at one corner is run with
+limits at every corner. There are two configurations. `signoff/karbiquad.toml` (kind models)
+runs every bench of the filter, and `signoff/kbq_vdba1.toml` (kind analog) signs off the drawn
+cell alone with DRC, LVS, extraction, its stability row and a planted layout fault. `make
+signoff` draws the layout and runs the first, and CI runs both. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list (`signoff/pending`). The `*.limits.toml` files are locked copies and are never
+edited. While designing, one bench at one corner is run with
 `make sim BENCH=trim CORNER=ss_cold`.
+
+## Layout of kbq_vdba1
+
+kbq_vdba1 is drawn by `layout/kbq_vdba1.py` with klayout.db (`make layout`, which writes
+`build/gds/kbq_vdba1.gds`). The sixteen input and output pfets of its two DFVF cells form one
+common-centroid array in one n-well, with dummies at the row ends and a dummy at the centre,
+so that the p-gated and n-gated groups share a centroid. The ib diodes are interdigitated with
+the DFVF sinks, the self-cascode mirror pairs sit side by side between dummies, and the fifteen
+follower sinks form one array of two rows. Tap rings surround the n-well and the NMOS rows.
+The DFVF control and mirror nodes run on short met3 trunks over the array, because their
+capacitance adds lag at 1 MHz. The cell is 18.2 x 35.1 um (638.8 um2, from the sign-off run
+above). Its extraction (`signoff extract signoff/kbq_vdba1.toml kbq_vdba1`, 2026-12-25) puts about
+7 fF on each control node and 12 fF on the mirror node. `make picture` draws the figure below
+from the GDS (`layout/picture.py`).
+
+![kbq_vdba1 layout](doc/kbq_vdba1_layout.png)
 
 ## Pins
 
@@ -91,7 +125,7 @@ While designing, one bench at one corner is run with
 |---|---|---|---|
 | kbq_bias | constant-gm beta multiplier (K = 8, Rb of 174 kOhm), dynamic start-up, en gating, vref divider, vrz replica stack | vdd vss en pbias nbias vref vrz | 2.1 uA |
 | kbq_dac | base of 12 LSB plus binary 1-2-4-8 sources of pbias units, outputs ib1 and ib2 near 5:2 | vdd vss pbias code0 code1 code2 code3 ib1 ib2 | in the VDBAs |
-| kbq_vdba1 | two PMOS-input DFVF cells, self-cascode NMOS mirror, NMOS follower, enable switches | vdd vss p n z w ib nbias en | 5.1 uA |
+| kbq_vdba1 | two PMOS-input DFVF cells, self-cascode NMOS mirror, NMOS follower, enable switches; drawn | vdd vss p n z w ib nbias en | 5.1 uA |
 | kbq_vdba2 | the same circuit at 2/5 of the transconductor current | vdd vss p n z w ib nbias en | 2.9 uA |
 | kbq_outbuf | NMOS follower, a copy of the VDBA follower, driving 1 pF | vdd vss in out nbias | 1.45 uA |
 
@@ -104,11 +138,13 @@ while the blocks were brought up.
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block and the top level `karbiquad.spice`; `kbq_dac.spice` is written by `cells/kbq_dac.py` |
-| benches/ | ngspice decks, their post scripts and the trim command bench |
+| benches/ | ngspice decks, their post scripts and the trim command bench; `core.spice` holds the design core level that decks and scripts read |
+| layout/ | the klayout.db script of kbq_vdba1 and the script that draws its picture |
 | karbiquad/ | Python: raw-file reader, f0 and Q fit, tone amplitudes, THD, integrated noise, picks |
-| tests/ | pytest, with own inputs in `tests/cases/` and the planted fault in `tests/faults/` |
-| signoff/ | the configuration, the locked limits copy and the pending list |
-| doc/ | design review, design notes and plots |
+| tests/ | pytest, with own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| signoff/ | the two configurations, the locked limits copies and the pending list |
+| crossings/ | the configuration of `make crossings`, outside CI |
+| doc/ | design review, design notes, the crossings record and plots |
 
 The raw files are read by our own reader (`karbiquad/rawfile.py`) rather than spicelib's
 RawRead, because on a file cut short RawRead reports only that the file "does not have an
