@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from harness import ROOT, BenchError
+from harness import ROOT, BenchError, filter_response
 from karbiquad import best_code, read_raw
 from trim import TARGET_HZ, search
 
@@ -51,7 +51,7 @@ def main():
     plots = read_raw(setup["dir"] / "search.raw")
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for c, plot in enumerate(plots):
-        response = plot["v(out)"] / (plot["v(srcp)"] - plot["v(srcn)"])
+        response = filter_response(plot)
         style = {"color": "C3", "linewidth": 2} if c == code else {"color": "0.6", "linewidth": 0.7}
         axes.semilogx(plot.axis.real, 20 * np.log10(np.abs(response)), **style)
     axes.set_xlim(1e5, 1e7)

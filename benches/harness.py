@@ -6,6 +6,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from karbiquad import fit_bandpass
+from karbiquad.measure import MeasureError
+
 ROOT = Path(__file__).resolve().parent.parent
 
 CORE_LEVEL = ROOT / "benches" / "core.spice"
@@ -121,6 +124,18 @@ def echoed(log, name):
     if not values:
         raise BenchError(f"the log has no '{name}' line")
     return values
+
+
+def filter_response(plot):
+    """out over the differential mixer source, from an AC plot of a filter deck."""
+    return plot["v(out)"] / (plot["v(srcp)"] - plot["v(srcn)"])
+
+
+def filter_fit(plot, where):
+    try:
+        return fit_bandpass(plot.axis.real, filter_response(plot))
+    except MeasureError as error:
+        raise BenchError(f"{where}: {error}") from None
 
 
 def check_bias(vcore, where):

@@ -2,18 +2,13 @@
 
 import numpy as np
 
-from harness import BenchError, corner, main
-from karbiquad import fit_bandpass, read_raw
-from karbiquad.measure import MeasureError
+from harness import corner, filter_fit, main
+from karbiquad import read_raw
 
 
 def figures():
     plot = read_raw(corner()["dir"] / "qspread.raw")[0]
-    response = plot["v(out)"] / (plot["v(srcp)"] - plot["v(srcn)"])
-    try:
-        fit = fit_bandpass(plot.axis.real, response)
-    except MeasureError as error:
-        raise BenchError(str(error)) from None
+    fit = filter_fit(plot, "mismatch sample")
     yield "q", fit.q
     yield "f0_khz", fit.f0 / 1e3
     yield "gain_db", 20 * np.log10(abs(fit.gain))

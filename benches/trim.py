@@ -2,9 +2,9 @@
 
 import numpy as np
 
-from harness import (BenchError, alter_code, check_bias, corner, echoed, filter_deck, main,
-                     run_ngspice)
-from karbiquad import best_code, fit_bandpass, integrate_noise, read_raw, thd_dbc
+from harness import (BenchError, alter_code, check_bias, corner, echoed, filter_deck, filter_fit,
+                     main, run_ngspice)
+from karbiquad import best_code, integrate_noise, read_raw, thd_dbc
 from karbiquad.measure import MeasureError
 
 TARGET_HZ = 1.0e6
@@ -28,11 +28,7 @@ def search(setup):
         raise BenchError(f"search wrote {len(plots)} of 16 AC plots")
     fits = {}
     for code, plot in enumerate(plots):
-        response = plot["v(out)"] / (plot["v(srcp)"] - plot["v(srcn)"])
-        try:
-            fits[code] = fit_bandpass(plot.axis.real, response)
-        except MeasureError as error:
-            raise BenchError(f"code {code}: {error}") from None
+        fits[code] = filter_fit(plot, f"code {code}")
     return fits
 
 
