@@ -3,7 +3,7 @@ CONFIG := signoff/karbiquad.toml
 CORNER ?= tt
 BENCH ?= trim
 
-.PHONY: all setup demo test sim signoff layout picture crossings clean
+.PHONY: all setup demo test sim signoff layout picture crossings records datasheet clean
 
 all: demo
 
@@ -36,6 +36,16 @@ crossings:
 		'signoff sim crossings/karbiquad.toml $(or $(BENCHES),vdba offstate edges trim) -j 1 \
 		--corner {} --out build/crossings/{} > build/crossings/{}.log 2>&1'; \
 	status=$$?; tail -n +1 build/crossings/*.log; exit $$status
+
+# the model bench at the seven crossings, for the datasheet's tuning record
+records:
+	$(MAKE) crossings BENCHES=model
+
+# needs build/signoff from `make signoff` (and the kbq_vdba1 sign-off) and `make records`
+datasheet:
+	@test -n "$(RUN)" -a -n "$(RECORDS_RUN)" || \
+		{ echo "name the runs: make datasheet RUN='...' RECORDS_RUN='...'" >&2; exit 1; }
+	$(PYTHON) doc/datasheet.py --run "$(RUN)" --records-run "$(RECORDS_RUN)"
 
 clean:
 	rm -rf build .pytest_cache

@@ -43,6 +43,7 @@ def corner():
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "dir": Path(os.environ["SIGNOFF_DIR"]),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
             "name": os.environ.get("SIGNOFF_CORNER", "?"),
         }
     except KeyError as missing:

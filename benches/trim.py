@@ -1,4 +1,5 @@
-"""Trim bench: f0 and Q of every code, then noise, THD and idle current at the best code."""
+"""Trim bench: f0 and Q of every code, then noise, supply rejection, THD and idle current at the
+best code."""
 
 import numpy as np
 
@@ -39,6 +40,9 @@ def trimmed(setup, code, f0):
         "op", 'echo "ncore = $&v(xdut.xbias.ncore)"',
         "noise v(out) vsp dec 50 100k 10meg", "setplot noise1", "write noise.raw onoise_spectrum",
         "tran 10n 15u 0 20n", "write idle.raw i(vdd) v(xdut.xbias.ncore)",
+        # supply rejection: the supply alone carries AC, at f0
+        "alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0", "alter @vdd[acmag] = 1",
+        f"ac lin 1 {f0:.6g} {f0:.6g}", "write supply.raw v(out)",
         f"alterparam amp={THD_AMPLITUDE}", f"alterparam ftone={f0:.6g}", "reset",
         f"tran {period / 400:.4g} {stop:.4g} 0 {period / 200:.4g}", "write tone.raw v(out)",
     ]
@@ -47,6 +51,7 @@ def trimmed(setup, code, f0):
     check_bias(echoed(log, "ncore")[0], "operating point")
 
     noise = read_raw(setup["dir"] / "noise.raw")[0]
+    supply = abs(read_raw(setup["dir"] / "supply.raw")[0]["v(out)"][0])
     idle = read_raw(setup["dir"] / "idle.raw")[0]
     tone = read_raw(setup["dir"] / "tone.raw")[0]
     check_bias(idle["v(xdut.xbias.ncore)"][-1], "idle transient")
@@ -57,14 +62,14 @@ def trimmed(setup, code, f0):
         thd = thd_dbc(tone.axis, tone["v(out)"], f0, THD_PERIODS)
     except MeasureError as error:
         raise BenchError(str(error)) from None
-    return idd, rms, thd
+    return idd, rms, thd, supply
 
 
 def figures():
     setup = corner()
     fits = search(setup)
     code, f0 = best_code({c: fit.f0 for c, fit in fits.items()}, TARGET_HZ)
-    idd, rms, thd = trimmed(setup, code, f0)
+    idd, rms, thd, supply = trimmed(setup, code, f0)
     yield "code", code
     yield "f0_khz", f0 / 1e3
     yield "q", fits[code].q
@@ -72,6 +77,8 @@ def figures():
     yield "idd_ua", idd * 1e6
     yield "noise_uvrms", rms * 1e6
     yield "thd_dbc", thd
+    # from the supply to out against from the differential input to out, at f0
+    yield "psrr_db", 20 * np.log10(abs(fits[code].gain) / supply)
     for c, fit in fits.items():
         yield f"f0_code{c}_khz", fit.f0 / 1e3
         yield f"q_code{c}", fit.q

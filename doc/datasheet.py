@@ -1,0 +1,477 @@
+"""Writes doc/datasheet.rst and its plots from one sign-off run and the crossings' model runs.
+
+    python3 doc/datasheet.py --run TEXT --records-run TEXT [--spec DIR] [--vdba1 FILE]
+                             [--crossings DIR]
+
+--spec is the spec folder of a `signoff run` of signoff/karbiquad.toml, --vdba1 the report of
+the run of signoff/kbq_vdba1.toml, --crossings the folder of `make records`. --run and
+--records-run name those runs in the datasheet. Every figure is read from those runs; none is typed in here.
+"""
+
+import argparse
+import csv
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib import ticker  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from karbiquad import read_raw  # noqa: E402
+from karbiquad.model import Biquad, Cubic, ModelError, NoiseSource  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+DOC = ROOT / "doc"
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
+PLOT_SIZE = (6.4, 3.6)
+
+
+class DatasheetError(Exception):
+    """A run that lacks a figure or a file that the datasheet needs."""
+
+
+# READING THE RUNS
+class Run:
+    def __init__(self, spec, vdba1_report):
+        self.spec = Path(spec)
+        if not (self.spec / "values.csv").exists():
+            raise DatasheetError(f"{self.spec} has no values.csv: run `make signoff` first")
+        with open(self.spec / "values.csv", newline="") as handle:
+            self.rows = list(csv.DictReader(handle))
+        report = json.loads(Path(vdba1_report).read_text())
+        self.area = report["figures"]["kbq_vdba1.area_um2"]
+
+    def folder(self, bench, corner):
+        path = self.spec / bench / corner
+        if not path.is_dir():
+            raise DatasheetError(f"the run has no {bench} at {corner} ({path})")
+        return path
+
+    def figure(self, bench, name, corner):
+        """The last value that a bench printed under a name at a corner."""
+        values = []
+        for log in ("command.log", "post.log", "run.log"):
+            path = self.folder(bench, corner) / log
+            if path.exists():
+                values += [float(v) for n, v in FIGURE.findall(path.read_text()) if n == name]
+        if not values:
+            raise DatasheetError(f"{bench} printed no {name} at {corner}")
+        return values[-1]
+
+    def row(self, name, where):
+        for row in self.rows:
+            if row["row"] == name and row["where"].startswith(where):
+                return float(row["value"])
+        raise DatasheetError(f"values.csv has no row {name} at {where}")
+
+    def model(self, corner):
+        return json.loads((self.folder("model", corner) / "model.json").read_text())
+
+
+def model_of(code):
+    return Biquad(code["parameters"])
+
+
+def sources_of(code):
+    return [NoiseSource(n["block"], n["node"], np.array(n["frequency"]), np.array(n["density"]))
+            for n in code["noise"]]
+
+
+def cubics_of(code):
+    return {name: Cubic(**c) for name, c in code["cubics"].items()}
+
+
+# TABLE
+def spread(values):
+    """min, typ (tt) and max over the corners."""
+    return min(values.values()), values["tt"], max(values.values())
+
+
+def fmt(value, digits):
+    return f"{value:.{digits}f}"
+
+
+def characteristics(run):
+    per = {c: {} for c in CORNERS}
+    for c in CORNERS:
+        f = per[c]
+        f["f0"] = run.figure("trim", "f0_khz", c)
+        f["code"] = run.figure("trim", "code", c)
+        f["q"] = run.figure("trim", "q", c)
+        f["gain"] = run.figure("trim", "gain_db", c)
+        f["code0"] = run.figure("trim", "f0_code0_khz", c)
+        f["code15"] = run.figure("trim", "f0_code15_khz", c)
+        f["idd"] = run.figure("trim", "idd_ua", c)
+        f["off"] = run.figure("offstate", "idd_na", c)
+        f["noise"] = run.figure("trim", "noise_uvrms", c)
+        f["input_noise"] = f["noise"] / 10 ** (f["gain"] / 20)
+        f["thd"] = run.figure("trim", "thd_dbc", c)
+        f["psrr"] = run.figure("trim", "psrr_db", c)
+        f["reject"] = run.figure("function", "reject_db", c)
+        f["settle"] = run.figure("startup", "settle_us", c)
+        f["enable"] = run.figure("startup", "enable_us", c)
+        f["model_noise"] = run.figure("model", "noise_uvrms", c)
+        f["model_thd"] = run.figure("model", "thd_dbc", c)
+        f["p1db"] = run.figure("model", "p1db_mvpp", c)
+        f["f0_err"] = run.figure("model", "f0_err_pct", c)
+        f["q_err"] = run.figure("model", "q_err_pct", c)
+        f["gain_err"] = run.figure("model", "gain_err_db", c)
+    rows = [
+        ("f0 after trim", "best of the 16 codes", "f0", 1, "kHz", "extracted"),
+        ("trimmed code", "", "code", 0, "", "extracted"),
+        ("Q", "trimmed code", "q", 2, "", "extracted"),
+        ("passband gain", "from vinp - vinn, trimmed code", "gain", 1, "dB", "extracted"),
+        ("f0 at code 0", "tuning range", "code0", 0, "kHz", "extracted"),
+        ("f0 at code 15", "tuning range", "code15", 0, "kHz", "extracted"),
+        ("supply current, en high", "trimmed code", "idd", 2, "uA", "extracted"),
+        ("supply current, en low", "DC", "off", 2, "nA", "extracted"),
+        ("output noise", "0.5 to 2 MHz, trimmed code", "noise", 1, "uVrms", "extracted"),
+        ("output noise", "the same, model", "model_noise", 1, "uVrms", "model"),
+        ("input-referred noise", "output noise over the passband gain", "input_noise", 0,
+         "uVrms", "extracted"),
+        ("THD", "30 mVpp differential at f0", "thd", 1, "dBc", "extracted"),
+        ("THD", "the same, model", "model_thd", 1, "dBc", "model"),
+        ("1 dB compression", "differential input at f0", "p1db", 0, "mVpp", "model"),
+        ("rejection", "0.125 and 8 MHz against 1 MHz, code 8", "reject", 1, "dB", "extracted"),
+        ("PSRR", "at f0, supply against differential input", "psrr", 1, "dB", "extracted"),
+        ("start-up", "bias within 5 % after a 10 us supply ramp", "settle", 2, "us",
+         "extracted"),
+        ("enable time", "bias within 5 % after en rises", "enable", 2, "us", "extracted"),
+        ("model f0 error", "worst of the 16 codes", "f0_err", 2, "%", "model"),
+        ("model Q error", "worst of the 16 codes", "q_err", 1, "%", "model"),
+        ("model gain error", "worst of the 16 codes", "gain_err", 2, "dB", "model"),
+    ]
+    lines = []
+    for name, condition, key, digits, unit, tag in rows:
+        low, typical, high = spread({c: per[c][key] for c in CORNERS})
+        lines.append((name, condition, fmt(low, digits), fmt(typical, digits), fmt(high, digits),
+                      unit, tag))
+    offset = run.row("output_offset", "tt")
+    lines.append(("output offset sigma", "30 mismatch samples, code 8", "", fmt(offset, 2), "",
+                  "mV", "extracted"))
+    return per, lines
+
+
+def rst_table(header, rows):
+    widths = [max(len(str(x)) for x in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * w for w in widths)
+    out = [rule, "  ".join(str(h).ljust(w) for h, w in zip(header, widths)), rule]
+    out += ["  ".join(str(x).ljust(w) for x, w in zip(row, widths)) for row in rows]
+    out.append(rule)
+    return "\n".join(out)
+
+
+# PLOTS
+def megahertz(axis):
+    """Plain tick labels in MHz on a log frequency axis."""
+    axis.xaxis.set_major_formatter(ticker.FuncFormatter(lambda x, _: f"{x / 1e6:g}"))
+    axis.xaxis.set_minor_formatter(ticker.NullFormatter())
+    axis.set_xlabel("frequency (MHz)")
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(DOC / name, dpi=80)
+    plt.close(figure)
+
+
+def plot_response(run):
+    plots = read_raw(run.folder("trim", "tt") / "search.raw")
+    model = run.model("tt")
+    figure, axis = plt.subplots(figsize=PLOT_SIZE)
+    for code, plot in enumerate(plots):
+        f = plot.axis.real
+        h = plot["v(out)"] / (plot["v(srcp)"] - plot["v(srcn)"])
+        axis.semilogx(f, 20 * np.log10(np.abs(h)), color=plt.cm.viridis(code / 15), lw=1)
+        axis.semilogx(f, 20 * np.log10(np.abs(model_of(model["codes"][code]).response(f))),
+                      color="k", lw=0.5, ls=":")
+    axis.set_xlim(1e5, 1e7)
+    axis.set_ylim(-50, -5)
+    megahertz(axis)
+    axis.set_ylabel("out / (vinp - vinn) (dB)")
+    axis.set_title("codes 0 to 15 at tt: transistors (colour), model (dotted)", fontsize=9)
+    axis.grid(True, which="both", lw=0.3)
+    save(figure, "datasheet_response.png")
+
+
+def plot_f0(run, crossings):
+    figure, axis = plt.subplots(figsize=PLOT_SIZE)
+    codes = np.arange(16)
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+        model = run.model(corner)
+        axis.plot(codes, [model_of(c).bandpass()[0] / 1e3 for c in model["codes"]], color=colour,
+                  label=f"{corner}, model")
+        axis.plot(codes, [c["transistors"]["f0"] / 1e3 for c in model["codes"]], "o",
+                  color=colour, ms=3, label=f"{corner}, transistors")
+    for name, model in crossings.items():
+        axis.plot(codes, [model_of(c).bandpass()[0] / 1e3 for c in model["codes"]], color="0.6",
+                  lw=0.6)
+    axis.axhspan(960, 1040, color="0.9")
+    axis.set_xlabel("code")
+    axis.set_ylabel("f0 (kHz)")
+    axis.set_title("f0 against code (grey: model at the crossings)", fontsize=9)
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(True, lw=0.3)
+    save(figure, "datasheet_f0_code.png")
+
+
+def plot_noise(run):
+    model = run.model("tt")
+    code = model["codes"][model["trimmed_code"]]
+    biquad = model_of(code)
+    sources = sources_of(code)
+    low = max(source.frequency[0] for source in sources)
+    high = min(source.frequency[-1] for source in sources)
+    f = np.geomspace(low, high, 200)
+    total, blocks = biquad.noise(sources, f)
+    noise = read_raw(run.folder("trim", "tt") / "noise.raw")[0]
+    figure, axis = plt.subplots(figsize=PLOT_SIZE)
+    axis.loglog(noise.axis.real, noise["onoise_spectrum"].real * 1e9, "k", lw=1.5,
+                label="transistors, .noise")
+    axis.loglog(f, np.sqrt(total) * 1e9, "C3--", lw=1, label="model")
+    for name, power in sorted(blocks.items(), key=lambda item: -item[1].max()):
+        axis.loglog(f, np.sqrt(power) * 1e9, lw=0.7, label=f"model, {name}")
+    axis.axvspan(0.5e6, 2e6, color="0.93")
+    axis.set_xlim(low, high)
+    megahertz(axis)
+    axis.set_ylabel("output noise (nV/rtHz)")
+    axis.set_title(f"output noise density at tt, code {model['trimmed_code']}", fontsize=9)
+    axis.legend(fontsize=6, ncol=2)
+    axis.grid(True, which="both", lw=0.3)
+    save(figure, "datasheet_noise.png")
+
+
+def plot_thd(run, per):
+    amplitudes = np.geomspace(3e-3, 0.6, 40)  # differential, peak to peak
+    figure, axis = plt.subplots(figsize=PLOT_SIZE)
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+        model = run.model(corner)
+        code = model["codes"][model["trimmed_code"]]
+        biquad, cubics = model_of(code), cubics_of(code)
+        f0 = biquad.bandpass()[0]
+        thd = [biquad.thd_dbc(cubics, a / 2, f0) for a in amplitudes]
+        axis.semilogx(amplitudes * 1e3, thd, color=colour, label=f"{corner}, model")
+        axis.semilogx([30], [per[corner]["thd"]], "o", color=colour,
+                      label=f"{corner}, transistors")
+        if corner == "tt":
+            hd = [biquad.harmonics(cubics, a / 2, f0) for a in amplitudes]
+            axis.semilogx(amplitudes * 1e3, [20 * math.log10(h[0]) for h in hd], ":",
+                          color=colour, lw=0.8, label="tt, model HD2")
+            axis.semilogx(amplitudes * 1e3, [20 * math.log10(h[1]) for h in hd], "--",
+                          color=colour, lw=0.8, label="tt, model HD3")
+    axis.axhline(-35, color="0.5", lw=0.8)
+    axis.set_xlabel("differential input at f0 (mVpp)")
+    axis.set_ylabel("THD at out (dBc)")
+    axis.set_title("THD against amplitude, trimmed code", fontsize=9)
+    axis.legend(fontsize=6, ncol=2)
+    axis.grid(True, which="both", lw=0.3)
+    save(figure, "datasheet_thd.png")
+
+
+def plot_startup(run):
+    plot = read_raw(run.folder("startup", "tt") / "startup.raw")[0]
+    figure, axis = plt.subplots(figsize=PLOT_SIZE)
+    axis.plot(plot.axis * 1e6, plot["v(xdut.xbias.ncore)"] * 1e3, "k", lw=1)
+    for start, stop, text in ((0, 10, "supply ramp"), (60, 80, "en low")):
+        axis.axvspan(start, stop, color="0.9")
+        axis.text(start + 1, 5, text, fontsize=7)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("core voltage across Rb (mV)")
+    axis.set_title("bias start-up at tt: supply ramp, then en low and high", fontsize=9)
+    axis.grid(True, lw=0.3)
+    save(figure, "datasheet_startup.png")
+
+
+# AREA
+def area_estimate(run):
+    """Plates, resistor bodies and gates of the filter, from the cells' netlists."""
+    mim = resistor = gates = 0.0
+    for name in ("karbiquad", "kbq_bias", "kbq_dac", "kbq_vdba2", "kbq_outbuf"):
+        text = (ROOT / "cells" / f"{name}.spice").read_text()
+        for w, l in re.findall(r"cap_mim_m3_1 w=(\S+) l=(\S+)", text):
+            mim += (float(w) + 3) * (float(l) + 3)  # 1.5 um around each plate
+        for w, l in re.findall(r"res_high_po w=(\S+) l=(\S+)", text):
+            resistor += 3 * (float(w) + 1.1) * float(l)  # serpentine: body, spacing, heads
+        for w, l in re.findall(r"[np]fet_01v8 w=(\S+) l=(\S+)", text):
+            gates += (float(w) + 1) * (float(l) + 1.2) * 2  # device, contacts and wiring
+    return {"MIM capacitors": mim, "res_high_po": resistor, "other devices": gates,
+            "kbq_vdba1, drawn": run.area}
+
+
+# THE DOCUMENT
+def crossing_rows(crossings):
+    rows = []
+    for name, model in crossings.items():
+        codes = model["codes"]
+        code = model["trimmed_code"]
+        f = [model_of(c).bandpass()[0] for c in codes]
+        biquad = model_of(codes[code])
+        f0, q, gain = biquad.bandpass()
+        noise = biquad.integrated_noise(sources_of(codes[code]))[0]
+        error = max(abs(fm / c["transistors"]["f0"] - 1) for fm, c in zip(f, codes)) * 100
+        rows.append((name, f"{f[0] / 1e3:.0f} to {f[-1] / 1e3:.0f}", code, f"{f0 / 1e3:.1f}",
+                     f"{q:.2f}", f"{20 * math.log10(abs(gain)):.1f}", f"{noise * 1e6:.0f}",
+                     f"{error:.2f}"))
+    return rows
+
+
+def write(run, crossings, label, records_label):
+    per, lines = characteristics(run)
+    plot_response(run)
+    plot_f0(run, crossings)
+    plot_noise(run)
+    plot_thd(run, per)
+    plot_startup(run)
+    area = area_estimate(run)
+    table = rst_table(("parameter", "condition", "min", "typ", "max", "unit", "source"), lines)
+    area_table = rst_table(("part", "area (um2)"),
+                           [(k, f"{v:.0f}") for k, v in area.items()] +
+                           [("total", f"{sum(area.values()):.0f}")])
+    cross = rst_table(("crossing", "f0 of codes 0 to 15 (kHz)", "code", "f0 (kHz)", "Q",
+                       "gain (dB)", "noise (uVrms)", "f0 error (%)"), crossing_rows(crossings))
+    text = TEMPLATE.format(run=label, records=records_label, table=table, area=area_table,
+                           crossings=cross)
+    (DOC / "datasheet.rst").write_text(text)
+
+
+TEMPLATE = """.. Written by doc/datasheet.py from the runs named below; edit the script, not this file.
+
+karbiquad datasheet
+===================
+
+karbiquad is a 1.0 MHz bandpass biquad with a Q of 2 for the low-IF channel of a duty-cycled
+wake-up receiver, on SKY130 at 1.8 V. Two voltage differencing buffered amplifiers (VDBAs), each
+a PMOS-input differential flipped voltage follower transconductor with an NMOS source follower,
+form the two-VDBA biquad in its bandpass connection with two grounded MIM capacitors and one
+grounded poly resistor. A constant-gm bias makes the transconductances follow 1/R, and a 4-bit
+current DAC trims the remaining RC spread.
+
+::
+
+               inp --5k-- C1 bottom plate               en   code[3:0]
+                             |                          |       |
+                             C1                     +------+ +-----+
+    vref --p [VDBA1] z1 -----+                      | bias |-| DAC |-- ib1 -> VDBA1
+         +--n        w1 --+                         +------+ +-----+-- ib2 -> VDBA2
+         |                |                          vref vrz nbias
+         |       +--------+
+         |       +--p [VDBA2] z2 ---+---- C2 -- vss
+         +-------+--n        w2     +---- R --- vrz
+         |                   |      +---- [output driver] -- out (1 pF)
+         +-------------------+
+
+Sources
+-------
+
+Every figure below comes from {run}, unless its line says otherwise. The corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
+res and cap low); min and max are over those three, typ is tt. Each figure is tagged:
+
+- extracted: the whole filter in ngspice with kbq_vdba1 from its extracted layout and the other
+  blocks from their schematics (with junction areas and estimated wire loads);
+- model: the Python model (``karbiquad/model.py``) with its parameters from the block benches
+  of the same run and corner (the model bench, ``benches/model.py``).
+
+Pins and operating conditions
+-----------------------------
+
+==============  ==================  =======================================================
+pin             kind                function
+==============  ==================  =======================================================
+vdd, vss        supply              1.62 to 1.98 V, -20 to 85 C
+en              CMOS input          1 runs the filter, 0 turns every current off
+code0 to code3  CMOS input, static  tuning code, code3 is the most significant bit
+inp             input               bandpass input through the mixer's 5 kOhm half
+inn             input               the mixer's other half, left open
+out             output              near 0.12 vdd, drives 1 pF
+==============  ==================  =======================================================
+
+Electrical characteristics
+--------------------------
+
+{table}
+
+The passband gain is that from the differential input, of which the bandpass connection uses
+the inp half. The input-referred noise is the output noise over that gain. The offset is from
+30 fixed-seed mismatch samples at tt. The model's THD is lower than the transistors' because
+the transistors' second harmonic comes from VDBA2 while its input and z both swing, which the
+DC transfers that the model fits do not hold; its third harmonic agrees within about 1 dB
+(see the design notes). PSRR is not a row of the specification and is stated as measured.
+
+Curves
+------
+
+.. image:: datasheet_response.png
+
+.. image:: datasheet_f0_code.png
+
+The model's f0 of every code lies within the model f0 error above of the transistors' at each
+corner; the shaded band is the specification's 960 to 1040 kHz.
+
+.. image:: datasheet_noise.png
+
+.. image:: datasheet_thd.png
+
+THD against amplitude comes from the model (its cubic fits of each block's DC transfer and a
+describing function for compression); the points are the transistors' THD at 30 mVpp from the
+trim bench. The grey line is the specification's limit of -35 dBc.
+
+.. image:: datasheet_startup.png
+
+Layout and area
+---------------
+
+kbq_vdba1 is drawn by ``layout/kbq_vdba1.py``; its area comes from the sign-off of
+``signoff/kbq_vdba1.toml`` in the same run. The rest of the filter is not drawn; its area is an
+estimate from the netlists (each MIM plate with 1.5 um around it, each poly resistor body at
+three times its area for a serpentine, every other device at twice its gate and contact
+extent), reported and not bound.
+
+{area}
+
+.. image:: kbq_vdba1_layout.png
+
+Tuning at the crossings (model record)
+--------------------------------------
+
+The model of every code at the seven crossings of ``crossings/karbiquad.toml``, from ``make
+records`` (the model bench at each crossing, outside CI; {records}). The code
+is the one that the crossing's own transistor runs pick; the f0 error is the model's worst
+over the 16 codes against those runs.
+
+{crossings}
+"""
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--run", required=True, help="names the sign-off run in the datasheet")
+    parser.add_argument("--records-run", required=True, help="names the crossings' model runs")
+    parser.add_argument("--spec", default=ROOT / "build/signoff/karbiquad/spec")
+    parser.add_argument("--vdba1", default=ROOT / "build/signoff/kbq_vdba1/report.json")
+    parser.add_argument("--crossings", default=ROOT / "build/crossings")
+    args = parser.parse_args()
+    try:
+        run = Run(args.spec, args.vdba1)
+        crossings = {}
+        for path in sorted(Path(args.crossings).glob("*/spec/model/*/model.json")):
+            crossings[path.parent.name] = json.loads(path.read_text())
+        if not crossings:
+            raise DatasheetError(f"no model runs under {args.crossings}: run `make records`")
+        write(run, crossings, args.run, args.records_run)
+    except (DatasheetError, ModelError, OSError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
