@@ -1,7 +1,7 @@
 * MODEL PARAMETER CIRCUIT
 * The filter's blocks as cells/karbiquad.spice wires them, with the loop opened at z1 and
-* z2: each z is held by a source at the level that puts its w at vref, so that the current
-* into vz1 and vz2 is the VDBA's z current. Every other net keeps its load in the filter:
+* z2: each z is held by a source at its level in the whole filter, so that every block sits at
+* the filter's operating point and the current into vz1 and vz2 is the VDBA's z current. Every other net keeps its load in the filter:
 * w1 drives VDBA2's p, w2 drives both n inputs, z2 drives the output driver into 1 pF.
 * The model bench (benches/model.py) includes this after the corner's models and cells.
 

@@ -1,11 +1,12 @@
 """Model bench: block parameters of every code feed the filter model, which is held against the
 whole filter's AC runs at the same corner.
 
-One ngspice start runs the blocks of benches/blocks.spice for all 16 codes: the z levels, the
-AC runs that give each parameter of karbiquad.model.Parameters, the DC sweeps for the cubic
-fits and the .noise runs that give each block's noise density where it acts. A second start
-runs the whole filter's 16 AC analyses (the trim bench's search). The model then predicts f0,
-Q and gain of every code, and noise and THD at the trimmed code.
+One ngspice start runs the whole filter's 16 AC analyses (the trim bench's search), which also
+give the z levels of its operating point at each code. A second start holds the blocks of
+benches/blocks.spice at those levels for all 16 codes: the AC runs that give each parameter of
+karbiquad.model.Parameters, the DC sweeps for the cubic fits and the .noise runs that give
+each block's noise density where it acts. The model then predicts f0, Q, gain and noise of
+every code, and THD and compression at the trimmed code.
 """
 
 import json
@@ -25,7 +26,6 @@ REFERENCE_HZ = 1.0e6
 ITERATIONS = 4  # reads of the parameters at the model's own f0
 SWING = 0.06  # half range of the DC sweeps for the cubic fits, V
 STEP = 0.004
-FOLLOWER_GAIN = 0.82  # w against z, only to step towards the level
 NOISE_SWEEP = "dec 10 200k 5meg 1"
 
 # AC runs of each code, in the order they are written: the source that carries AC 1 in each
@@ -89,39 +89,24 @@ def follower_devices(netlist):
     return result
 
 
-def level_steps(z, w):
-    """Set the DC of vz to the level where w equals vref, by four Newton steps on the follower."""
-    steps = [f"set {z}dc = 0.9"]
-    for _ in range(4):
-        steps += [f"alter @v{z}[dc] = ${z}dc", "op",
-                  f"let next = ${z}dc + (v(vref) - v({w})) / {FOLLOWER_GAIN}",
-                  f'set {z}dc = "$&next"']
-    steps += [f"alter @v{z}[dc] = ${z}dc", "op",
-              f"let miss = abs(v(vref) - v({w}))",
-              "if miss > 1e-4",
-              f'  echo "error: no {z} level gives {w} = vref"',
-              "  quit 1",
-              "end",
-              f"let low = ${z}dc - {SWING}", f"let high = ${z}dc + {SWING}",
-              f'set {z}lo = "$&low"', f'set {z}hi = "$&high"']
-    return steps
-
-
-def block_deck(setup):
+def block_deck(setup, levels):
+    """levels holds z1 and z2 of each code at the whole filter's operating point."""
     steps = ["set appendwrite"]
-    for code in range(16):
+    for code, (z1, z2) in enumerate(levels):
         steps += [
             f"* CODE {code}",
             alter_code(code),
+            f"alter @vz1[dc] = {z1:.6f}", f"alter @vz2[dc] = {z2:.6f}",
+            f"alter @vzr[dc] = {z2:.6f}",
             "op",
             'echo "ncore = $&v(xbias.ncore)"',
         ]
-        steps += level_steps("z1", "w1") + level_steps("z2", "w2") + ["alter @vzr[dc] = $z2dc"]
         # DC transfers for the cubic fits: z current against the input, w and out against z
         steps += [f"dc vn1 {-SWING} {SWING} {STEP}", "write sweeps.raw i(vz1)",
                   f"dc vp2 {-SWING} {SWING} {STEP}", "write sweeps.raw i(vz2)",
-                  f"dc vz1 $z1lo $z1hi {STEP}", "write sweeps.raw v(w1)",
-                  f"dc vz2 $z2lo $z2hi {STEP}", "write sweeps.raw v(w2) v(out)"]
+                  f"dc vz1 {z1 - SWING:.6f} {z1 + SWING:.6f} {STEP}", "write sweeps.raw v(w1)",
+                  f"dc vz2 {z2 - SWING:.6f} {z2 + SWING:.6f} {STEP}",
+                  "write sweeps.raw v(w2) v(out)"]
         # AC runs, one source at a time
         for source in AC_SOURCES:
             steps += [f"alter @{s}[acmag] = {1 if s == source else 0}" for s in AC_SOURCES]
@@ -310,11 +295,11 @@ def cubics_of(sweeps):
     return cubics
 
 
-def blocks(setup):
+def blocks(setup, levels):
     followers = follower_devices(setup["netlist"])
     for name in ("ac", "sweeps", "noise", "passives"):
         (setup["dir"] / f"{name}.raw").unlink(missing_ok=True)
-    log = run_ngspice(setup, "blocks", block_deck(setup), minutes=20)
+    log = run_ngspice(setup, "blocks", block_deck(setup, levels), minutes=20)
     for code, vcore in enumerate(echoed(log, "ncore")):
         check_bias(vcore, f"blocks, code {code}")
     ac = read_raw(setup["dir"] / "ac.raw")
@@ -368,8 +353,14 @@ def record(setup, measured, fits, code):
 
 def figures():
     setup = corner()
-    measured = blocks(setup)
+    # the whole filter first: its AC runs, and the z levels of its operating point, at which
+    # the blocks are then held
     fits = search(setup)
+    log = (setup["dir"] / "search.log").read_text()
+    levels = list(zip(echoed(log, "z1dc"), echoed(log, "z2dc")))
+    if len(levels) != 16:
+        raise BenchError(f"the search echoed {len(levels)} z levels, not 16")
+    measured = blocks(setup, levels)
     code, _ = best_code({c: fit.f0 for c, fit in fits.items()}, TARGET_HZ)
     record(setup, measured, fits, code)
     errors = {"f0": [], "q": [], "gain": []}

@@ -18,6 +18,7 @@ def search(setup):
     steps = []
     for code in range(16):
         steps += [alter_code(code), "op", 'echo "ncore = $&v(xdut.xbias.ncore)"',
+                  'echo "z1dc = $&v(xdut.z1)"', 'echo "z2dc = $&v(xdut.z2)"',
                   "ac dec 40 100k 10meg", "write search.raw v(out) v(srcp) v(srcn)"]
     deck = filter_deck("karbiquad trim search", setup, 0, "set appendwrite\n" + "\n".join(steps))
     (setup["dir"] / "search.raw").unlink(missing_ok=True)

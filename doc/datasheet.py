@@ -402,10 +402,10 @@ Electrical characteristics
 
 The passband gain is that from the differential input, of which the bandpass connection uses
 the inp half. The input-referred noise is the output noise over that gain. The offset is from
-30 fixed-seed mismatch samples at tt. The model's THD is lower than the transistors' because
-the transistors' second harmonic comes from VDBA2 while its input and z both swing, which the
-DC transfers that the model fits do not hold; its third harmonic agrees within about 1 dB
-(see the design notes). PSRR is not a row of the specification and is stated as measured.
+30 fixed-seed mismatch samples at tt. The model's THD comes from cubic fits of each block's DC
+transfer at the filter's own operating point; its second harmonic is that of VDBA2 carrying
+R's DC current (see the design notes). PSRR is not a row of the specification and is stated
+as measured.
 
 Curves
 ------
@@ -422,8 +422,9 @@ corner; the shaded band is the specification's 960 to 1040 kHz.
 .. image:: datasheet_thd.png
 
 THD against amplitude comes from the model (its cubic fits of each block's DC transfer and a
-describing function for compression); the points are the transistors' THD at 30 mVpp from the
-trim bench. The grey line is the specification's limit of -35 dBc.
+describing function for compression), so it holds while the blocks stay near their cubics; the
+points are the transistors' THD at 30 mVpp from the trim bench. The grey line is the
+specification's limit of -35 dBc.
 
 .. image:: datasheet_startup.png
 
