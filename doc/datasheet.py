@@ -56,8 +56,8 @@ class Run:
             raise DatasheetError(f"the run has no {bench} at {corner} ({path})")
         return path
 
-    def figure(self, bench, name, corner):
-        """The last value that a bench printed under a name at a corner."""
+    def figure(self, bench, name, corner, index=-1):
+        """The value that a bench printed under a name at a corner, by default its last."""
         values = []
         for log in ("command.log", "post.log", "run.log"):
             path = self.folder(bench, corner) / log
@@ -65,7 +65,7 @@ class Run:
                 values += [float(v) for n, v in FIGURE.findall(path.read_text()) if n == name]
         if not values:
             raise DatasheetError(f"{bench} printed no {name} at {corner}")
-        return values[-1]
+        return values[index]
 
     def row(self, name, where):
         for row in self.rows:
@@ -111,7 +111,7 @@ def characteristics(run):
         f["code0"] = run.figure("trim", "f0_code0_khz", c)
         f["code15"] = run.figure("trim", "f0_code15_khz", c)
         f["idd"] = run.figure("trim", "idd_ua", c)
-        f["off"] = run.figure("offstate", "idd_na", c)
+        f["off"] = run.figure("offstate", "idd_na", c, index=0)  # the whole filter, en low
         f["noise"] = run.figure("trim", "noise_uvrms", c)
         f["input_noise"] = f["noise"] / 10 ** (f["gain"] / 20)
         f["thd"] = run.figure("trim", "thd_dbc", c)
@@ -445,9 +445,9 @@ Tuning at the crossings (model record)
 --------------------------------------
 
 The model of every code at the seven crossings of ``crossings/karbiquad.toml``, from ``make
-records`` (the model bench at each crossing, outside CI; {records}). The code
-is the one that the crossing's own transistor runs pick; the f0 error is the model's worst
-over the 16 codes against those runs.
+records``, which runs the model bench at each crossing outside CI; this table is from
+{records}. The code is the one that the crossing's own transistor runs pick; the f0 error is
+the model's worst over the 16 codes against those runs.
 
 {crossings}
 """

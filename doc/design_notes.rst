@@ -123,3 +123,53 @@ control1 is never next to control2 or mirror, whose coupling costs the most phas
 0.08 degree per fF, against 0.025 degree per fF to ground). The drawn cell has 7.1 fF on each
 control node and 11.9 fF on mirror, and lags by 3.36 degrees at tt against 2.84 for the
 schematic without wire loads (vdba1 bench, extracted and ``--schematic``).
+
+Model Q 6 % high with parameters read at 1 MHz
+----------------------------------------------
+
+The first cut of the model held the blocks with both w nodes at vref, read every block
+parameter at 1 MHz, took each transconductance over the test source's voltage, and put R and
+the vrz node into one conductance and capacitance. At tt it put f0 of code 0 2.2 % above the
+transistors and Q of code 8 at 2.12 against 2.00; at ss with 85 C and 1.62 V, f0 of code 0 was
+3.1 % low (``signoff sim`` of the model bench at tt and at that crossing, bring-up runs of
+2026-12-25). Each cause was found by putting one measured entry of the blocks' two-port, z
+currents against z voltages, in place of the model's:
+
+- The filter does not hold its w nodes at vref. VDBA1 nulls its own z current, and VDBA2
+  carries R's DC current, because vrz sits above z2 by the replica's error: 54 nA at tt and
+  179 nA at ss, 85 C, 1.62 V, where VDBA2's inputs then sit apart and its gm and lag move. The
+  bench now holds z1 and z2 at the levels of the whole filter's own operating point at each
+  code, which its search run echoes.
+- The test source in series with an input also feeds that input's gate current, which moves
+  the w node behind it by about 1 % in quadrature. Each transconductance is now taken over the
+  voltage that reaches its gate.
+- R runs to vrz, whose replica and 2.1 pF bypass make a pole near 150 kHz. Read at one
+  frequency it looked like 258 kOhm with 200 fF. The bench now reads R and the vrz admittance
+  apart (224 kOhm, 1.93 uS and 2.09 pF at tt), and the model puts them in series.
+- A follower passes its z through its gate-source capacitance as well, so its gain falls more
+  slowly than one pole with its lag would say. Each follower and the driver are now a zero
+  and a pole, through their gain at 100 kHz and at f0.
+- The lags grow with frequency, and f0 spans 0.45 to 1.65 MHz over the codes and corners. The
+  bench reads every parameter at the f0 that the model predicts, in four passes.
+
+The model's f0 is the geometric centre of its 3 dB points and its Q is f0 over their spacing;
+the dominant pair of natural frequencies is printed beside them. With the five changes the
+model is within 0.67 % of the transistors on f0 over all codes at the three corners,
+within 0.87 % on Q and 0.03 dB on gain (CI run on a fresh clone of commit 2248a16, 2026-12-25), and within 0.60 % on f0 at the
+seven crossings (make records of 2026-12-25 on the same commit).
+
+Second harmonic from the DC that VDBA2 carries
+----------------------------------------------
+
+Before the bench held the blocks at the filter's operating point, the model put THD at -63.4
+dBc at tt against -55.1 dBc from the trim bench. Its third harmonic agreed (-65.9 against
+-66.2 dBc at out, in a transient of the filter at code 8 with probes at every node, by hand),
+its second did not (-67.0 against -55.5 dBc). A sense source in series with VDBA2's z showed
+0.53 nA of second harmonic in 150 nA there, which VDBA2 driven alone at balanced levels does
+not make. The cause is the DC current of R above: carrying it, VDBA2's inputs sit apart and
+its transfer gains a second-order term. Held at the filter's levels, the model gives
+-54.8 dBc of second harmonic at tt, and THD of -54.5 dBc against -55.1 dBc from the
+trim bench (CI run on a fresh clone of commit 2248a16, 2026-12-25). The second harmonic grows where the replica's error grows: the crossing
+at ss, 85 C, 1.62 V reaches -50.0 dBc on the transistors (doc/crossings.rst), still 15 dB
+inside the specification's -35 dBc. A closer vrz replica would buy linearity there; the
+circuit stays as it is because every row holds.

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, against the specification alone. Each
 finding below was shown with a worked case. The fixes are in the plan and in the cells, and the
-last column names the test or run that covers the case. Rows marked pending are listed in
-``signoff/pending`` until their part exists. R10 and R11 come from the review of a later change,
+last column names the test or run that covers the case. No row is pending: every part that a
+row names exists. R10 and R11 come from the review of a later change,
 an enable input on each VDBA, which was reviewed in the same way before it was built. R12 to R15
 come from a review of the first cut's corners, benches and crossings, and each changed a bench,
 a configuration or a cell.
@@ -25,7 +25,8 @@ a configuration or a cell.
      - serious
      - b enters every filter equation, gm1 and gm2 are 30 and 12 uS, the tuning range is stated
        with b
-     - trim (f0_trimmed, tuning_low, tuning_high); vdba prints b; model_f0 pending
+     - trim (f0_trimmed, tuning_low, tuning_high); vdba prints b; model (model_f0, b1 and b2
+       in every code's parameters)
    * - R2
      - Q was not centred. The 5 kOhm source in series with C1 lowers Q to 1.82 at tt and 1.75 at
        ff_hot, 0.1 uS at z1 takes ff_hot below 1.7, and a VDBA that meets its peaking limit with
@@ -34,7 +35,8 @@ a configuration or a cell.
      - full 1/Q expression with the source, the z conductances and the VDBA phase; R chosen
        after the phase is measured; follower pole and DFVF loop above 30 MHz; lag spread at
        most 1 degree per VDBA
-     - trim (q_trimmed at every corner); vdba prints phase and z resistance
+     - trim (q_trimmed at every corner); vdba prints phase and z resistance; the model carries
+       the source, z admittances and lags of every code (model, q_err_pct printed)
    * - R3
      - vref as a bias current through a resistor carries about five times the core's Vt
        mismatch, a sigma of 9 to 19 mV before the transconductor is counted.
@@ -55,13 +57,14 @@ a configuration or a cell.
      - The noise budget had no follower terms; the w2 follower alone gives about 50 uVrms.
      - moderate
      - follower terms added, target 160 uVrms against the specification's 250
-     - trim (output_noise at every corner)
+     - trim (output_noise at every corner); model prints each block's share of the noise
    * - R6
      - The trim step at ff_hot fell on the coarsest step, and the res and cap low cold crossing
        needs code 0 at or below 0.744 MHz at typical.
      - moderate
      - range at typical 0.70 to 1.38 MHz (base current of 12 LSB)
-     - trim (f0_trimmed, tuning rows); crossings run outside CI, pending
+     - trim (f0_trimmed, tuning rows); crossings run outside CI (doc/crossings.rst), and the
+       model's tuning at the crossings (make records, doc/datasheet.rst)
    * - R7
      - A dummy capacitor on inn did not balance the mixer at f0.
      - moderate
@@ -71,7 +74,8 @@ a configuration or a cell.
      - Command benches that start ngspice once per code would load the models 64 times a
        corner.
      - moderate
-     - the trim bench runs its 16 codes in one ngspice start with alterparam
+     - the trim bench runs its 16 codes in one ngspice start with alterparam, and the model
+       bench its 16 filter codes in one start and all its block runs in another
      - sign-off run time in the README
    * - R9
      - The rows that bind the extracted VDBA1 (f0, Q, noise, THD, start-up) sit in a

@@ -44,7 +44,7 @@ from scipy.optimize import brentq, minimize_scalar
 from karbiquad.measure import integrate_noise
 
 BOLTZMANN = 1.380649e-23
-REFERENCE_HZ = 1.0e6  # the block benches give each phase at this frequency
+REFERENCE_HZ = 1.0e6  # fref when a parameter set gives none
 
 
 class ModelError(Exception):
@@ -57,8 +57,8 @@ class Parameters:
     """One code at one corner, in SI units; phases in degrees of lag at fref.
 
     Conductances and capacitances are the real and imaginary parts of admittances at fref, and
-    each gain with its phase defines one pole, so the equations are exact at fref. The bench
-    reads them at the filter's own f0 (1 MHz to start with).
+    each transconductance with its phase defines one pole, so the equations are exact at fref.
+    The bench reads them at the filter's own f0 (1 MHz to start with).
     """
 
     gm1: float          # VDBA1, from its n input
@@ -68,7 +68,7 @@ class Parameters:
     gm2n: float         # VDBA2, from its n input (its own w2)
     phase2n: float
     g1: float           # conductance at z1 besides C1: VDBA1's z, follower gate, wire; the
-                        # real part at 1 MHz, which a lagging follower can make negative
+                        # real part at fref, which a lagging follower can make negative
     c1p: float          # capacitance at z1 besides C1
     g2: float           # conductance at z2 besides R: VDBA2's z, follower, driver input, wire
     c2p: float          # capacitance at z2 besides C2 and R
@@ -229,7 +229,6 @@ class Biquad:
         if not isinstance(parameters, Parameters):
             parameters = Parameters.from_dict(parameters)
         self.p = p = parameters
-        s = _Rational((0.0, 1.0))
         self.y1 = _Rational((0.0, p.c1), (1.0, p.c1 * p.rs))
         self.yz1 = _Rational((p.g1, p.c1p))
         # R in series with the impedance of vrz, 1 / (gv + s cv)

@@ -24,13 +24,15 @@ depends on ratios. A 4-bit code trims the remaining RC spread through a current 
 
 ## Results
 
-The figures are from the CI script run on a fresh clone with an empty HOME on 2026-12-25
-(`bash .ci/run`, which runs `signoff run` on `signoff/karbiquad.toml` and
-`signoff/kbq_vdba1.toml`; 180 s for the whole script on 8 cores). kbq_vdba1 is drawn, and every
-bench of the filter simulates its netlist extracted in that run, with the other blocks from
-their schematics; the source column calls this "VDBA1 extracted". Corners are tt (1.8 V, 27 C),
+The figures are from the CI script run on a fresh clone of commit 2248a16 with an empty HOME on
+2026-12-25 (`bash .ci/run`, which runs `signoff run` on `signoff/karbiquad.toml` and
+`signoff/kbq_vdba1.toml`; 4 min 14 s for the whole script on 8 cores). Both end in
+SIGNOFF PASS, and `signoff/pending` is empty. kbq_vdba1 is drawn, and every bench of the
+filter simulates its netlist extracted in that run, with the other blocks from their
+schematics; the source column calls this "VDBA1 extracted". Corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
-Worst is over the three corners.
+Worst is over the three corners. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives
+minimum, typical and maximum of every figure with its curves.
 
 | figure | specification | tt | worst | source |
 |---|---|---|---|---|
@@ -52,18 +54,29 @@ Worst is over the three corners.
 | DC supply current with en low (own row) | at most 10 nA | 0.24 nA | 0.60 nA (ff_hot) | VDBA1 extracted |
 | kbq_vdba1 DRC (KLayout and Magic), LVS | zero errors, match | pass | | layout |
 | kbq_vdba1 area (reported, not bound) | | 638.8 um2 (18.2 x 35.1 um) | | layout |
-| model against transistors, f0 | within 3 % | not built yet | | model |
+| model against transistors, f0 over the 16 codes | within 3 % | 0.54 % | 0.67 % (ss_cold) | model |
+| model against transistors, Q and gain (printed) | | 0.80 %, 0.03 dB | 0.87 %, 0.03 dB | model |
+| PSRR at f0 (printed, not specified) | | 17.7 dB | 17.5 dB (ss_cold) | VDBA1 extracted |
 
 The supply current at tt is 11.67 uA against the plan's budget of 13.75 uA. The passband gain
 from the differential input is -9.8 dB at tt, because the filter answers to the inp half only.
 The VDBA bench gives gm1 = 29.5 uS, gm2 = 11.9 uS, a follower gain of 0.822 and lags at 1 MHz
 of 3.5 and 4.1 degrees at tt. The drawn VDBA1 lags 0.5 degree more than its schematic, which
 raised Q at tt from 1.97 to 2.00. Over the 30 mismatch samples f0 at code 8 spreads from 899 to
-1114 kHz (sigma 60 kHz, 6 %), which the trim code takes up; Q spreads with a sigma of 0.072.
+1114 kHz (sigma 60 kHz, 6 %), which the trim code takes up; Q spreads from 1.87 to 2.19.
+
+The model (`karbiquad/model.py`) predicts the filter from its blocks: the model bench
+(`benches/model.py`) holds the blocks at the whole filter's operating point and reads each
+VDBA's transconductances and lags, the z and w admittances, the followers, R with the vrz
+node, the capacitors, every block's noise where it acts and cubic fits of their DC transfers,
+for all 16 codes. At the trimmed code it gives 171.6, 154.9 and 188.5 uVrms of output noise
+(tt, ss_cold, ff_hot) beside the trim bench's 169.3, 153.0 and 187.0, THD of -54.5, -54.8 and
+-51.9 dBc beside -55.1, -54.1 and -53.6, and 1 dB compression at 337, 279 and 422 mVpp.
 
 The crossings of the supply and temperature ranges with the process and passive corners are
 run outside CI by `make crossings`, and doc/crossings.rst records them. In its run of 2026-12-25,
-with VDBA1 extracted, every binding row holds at all seven crossings. What is still open is listed in `signoff/pending`.
+with VDBA1 extracted, every binding row holds at all seven crossings. `make records` runs the
+model bench at the same crossings for the datasheet's tuning record.
 
 ## Getting started
 
@@ -80,13 +93,30 @@ its extraction. `doc/response.png` is written by `make demo`.
 
 ![response at tt](doc/response.png)
 
+## Records and datasheet
+
+```
+make signoff                              # the sign-off run whose figures the datasheet reads
+signoff run signoff/kbq_vdba1.toml        # the drawn cell, for its area
+make records                              # the model bench at the seven crossings (outside CI)
+make datasheet RUN='...' RECORDS_RUN='...'  # doc/datasheet.rst and its plots, naming both runs
+```
+
+`doc/datasheet.py` writes the datasheet and its plots from those runs; it types in no figure.
+The datasheet in the repository was written from the CI run above and from `make records` of
+2026-12-25.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges the benches against the specification's
 limits at every corner. There are two configurations. `signoff/karbiquad.toml` (kind models)
 runs every bench of the filter, and `signoff/kbq_vdba1.toml` (kind analog) signs off the drawn
 cell alone with DRC, LVS, extraction, its stability row and a planted layout fault. `make
-signoff` draws the layout and runs the first, and CI runs both. Only a last line of
+signoff` draws the layout and runs the first, and CI runs both. The first holds two planted
+circuit faults (`tests/faults/`): a start-up device gated from the wrong net, which the
+start-up row catches, and a VDBA2 bias diode drawn as one unit instead of two, which moves the
+model's gm2, f0 and Q and takes Q at the trimmed code out of its window. The second holds a
+layout fault that LVS catches. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list (`signoff/pending`). The `*.limits.toml` files are locked copies and are never
 edited. While designing, one bench at one corner is run with
@@ -138,13 +168,13 @@ while the blocks were brought up.
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block and the top level `karbiquad.spice`; `kbq_dac.spice` is written by `cells/kbq_dac.py` |
-| benches/ | ngspice decks, their post scripts and the trim command bench; `core.spice` holds the design core level that decks and scripts read |
+| benches/ | ngspice decks, their post scripts and the trim and model command benches; `core.spice` holds the design core level that decks and scripts read, `blocks.spice` the blocks of the model bench |
 | layout/ | the klayout.db script of kbq_vdba1 and the script that draws its picture |
-| karbiquad/ | Python: raw-file reader, f0 and Q fit, tone amplitudes, THD, integrated noise, picks |
+| karbiquad/ | Python: raw-file reader, f0 and Q fit, tone amplitudes, THD, integrated noise, picks, and the filter model (`model.py`) |
 | tests/ | pytest, with own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | signoff/ | the two configurations, the locked limits copies and the pending list |
 | crossings/ | the configuration of `make crossings`, outside CI |
-| doc/ | design review, design notes, the crossings record and plots |
+| doc/ | datasheet with the script that writes it and its plots, design review, design notes, the crossings record |
 
 The raw files are read by our own reader (`karbiquad/rawfile.py`) rather than spicelib's
 RawRead, because on a file cut short RawRead reports only that the file "does not have an
