@@ -100,31 +100,26 @@ def fmt(value, digits):
     return f"{value:.{digits}f}"
 
 
+# key: bench, printed name and which of its values (the last, unless said)
+FIGURES = {
+    "f0": ("trim", "f0_khz"), "code": ("trim", "code"), "q": ("trim", "q"),
+    "gain": ("trim", "gain_db"), "code0": ("trim", "f0_code0_khz"),
+    "code15": ("trim", "f0_code15_khz"), "idd": ("trim", "idd_ua"),
+    "off": ("offstate", "idd_na", 0),  # the whole filter with en low, before the VDBA sweep
+    "noise": ("trim", "noise_uvrms"), "thd": ("trim", "thd_dbc"), "psrr": ("trim", "psrr_db"),
+    "reject": ("function", "reject_db"), "settle": ("startup", "settle_us"),
+    "enable": ("startup", "enable_us"), "model_noise": ("model", "noise_uvrms"),
+    "model_thd": ("model", "thd_dbc"), "p1db": ("model", "p1db_mvpp"),
+    "f0_err": ("model", "f0_err_pct"), "q_err": ("model", "q_err_pct"),
+    "gain_err": ("model", "gain_err_db"),
+}
+
+
 def characteristics(run):
-    per = {c: {} for c in CORNERS}
-    for c in CORNERS:
-        f = per[c]
-        f["f0"] = run.figure("trim", "f0_khz", c)
-        f["code"] = run.figure("trim", "code", c)
-        f["q"] = run.figure("trim", "q", c)
-        f["gain"] = run.figure("trim", "gain_db", c)
-        f["code0"] = run.figure("trim", "f0_code0_khz", c)
-        f["code15"] = run.figure("trim", "f0_code15_khz", c)
-        f["idd"] = run.figure("trim", "idd_ua", c)
-        f["off"] = run.figure("offstate", "idd_na", c, index=0)  # the whole filter, en low
-        f["noise"] = run.figure("trim", "noise_uvrms", c)
+    per = {c: {key: run.figure(*where[:2], c, *where[2:]) for key, where in FIGURES.items()}
+           for c in CORNERS}
+    for f in per.values():
         f["input_noise"] = f["noise"] / 10 ** (f["gain"] / 20)
-        f["thd"] = run.figure("trim", "thd_dbc", c)
-        f["psrr"] = run.figure("trim", "psrr_db", c)
-        f["reject"] = run.figure("function", "reject_db", c)
-        f["settle"] = run.figure("startup", "settle_us", c)
-        f["enable"] = run.figure("startup", "enable_us", c)
-        f["model_noise"] = run.figure("model", "noise_uvrms", c)
-        f["model_thd"] = run.figure("model", "thd_dbc", c)
-        f["p1db"] = run.figure("model", "p1db_mvpp", c)
-        f["f0_err"] = run.figure("model", "f0_err_pct", c)
-        f["q_err"] = run.figure("model", "q_err_pct", c)
-        f["gain_err"] = run.figure("model", "gain_err_db", c)
     rows = [
         ("f0 after trim", "best of the 16 codes", "f0", 1, "kHz", "extracted"),
         ("trimmed code", "", "code", 0, "", "extracted"),
