@@ -41,7 +41,12 @@ AC_RUNS = {
 AC_SOURCES = tuple(AC_RUNS.values())
 AC_VECTORS = "i(vz1) i(vz2) v(w1) v(w2) v(out) v(n1) v(p2) v(n2)"
 
-# .noise runs of each code: output, and which blocks' noise is read there and where it acts
+# DC sweeps of each code: vn1, vp2, vz1 and vz2
+SWEEPS = 4
+
+# .noise runs of each code: output, and which blocks' noise is read there and where it acts.
+# The bias and DAC reach several outputs; the model adds those shares as uncorrelated.
+# The bench's pin drivers are not part of the filter and are left out.
 NOISE_RUNS = {
     "hz1": {"vdba1": "z1", "bias": "z1"},
     "hz2": {"vdba2": "z2", "bias": "z2"},
@@ -308,8 +313,8 @@ def blocks(setup, levels):
     # the per-device noise file is large and is not kept once read
     (setup["dir"] / "noise.raw").unlink()
     passives = read_raw(setup["dir"] / "passives.raw")[0]
-    runs = len(AC_RUNS)
-    if len(ac) != 16 * runs or len(sweeps) != 16 * 4 or len(noise) != 16 * len(NOISE_RUNS):
+    runs, outputs = len(AC_RUNS), len(NOISE_RUNS)
+    if len(ac) != 16 * runs or len(sweeps) != 16 * SWEEPS or len(noise) != 16 * outputs:
         raise BenchError(f"blocks wrote {len(ac)} AC, {len(sweeps)} DC and {len(noise)} noise "
                          "plots, not those of 16 codes")
     celsius = setup["temp"]
@@ -317,8 +322,9 @@ def blocks(setup, levels):
     for code in range(16):
         try:
             biquad, w_nodes = own_f0(ac[code * runs:(code + 1) * runs], passives)
-            sources = noise_sources(noise[code * 6:(code + 1) * 6], followers, celsius)
-            cubics = cubics_of(sweeps[code * 4:(code + 1) * 4])
+            sources = noise_sources(noise[code * outputs:(code + 1) * outputs], followers,
+                                    celsius)
+            cubics = cubics_of(sweeps[code * SWEEPS:(code + 1) * SWEEPS])
         except ModelError as error:
             raise BenchError(f"code {code}: {error}") from None
         result.append((biquad, w_nodes, sources, cubics))
