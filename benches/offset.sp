@@ -27,6 +27,9 @@ if abs(offset) > 0.1
 end
 let out_mv = 1000 * offset
 echo "out_mv = $&out_mv"
+* vref no longer divides vdd, so the output level itself is printed for its spread
+let out_level_mv = 1000 * v(out)
+echo "out_level_mv = $&out_level_mv"
 let vref_mv = 1000 * v(xdut.vref)
 let idd_ua = -1e6 * i(vdd)
 echo "vref_mv = $&vref_mv"

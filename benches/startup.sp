@@ -27,6 +27,6 @@ cload out 0 1p
 .control
 set num_threads=1
 tran 10n 120u 0 20n
-write startup.raw v(xdut.xbias.ncore)
+write startup.raw v(xdut.xbias.ncore) v(xdut.vref)
 .endc
 .end

@@ -10,9 +10,10 @@ EN_LOW = 60e-6
 EN_HIGH = 80e-6
 STOP = 120e-6
 BAND = 0.05
+VREF_BAND = 0.01
 
 
-def settling(time, value, start, stop):
+def settling(time, value, start, stop, band=BAND):
     """Time after `start` from which `value` stays within 5 % of its mean over the last 5 us.
 
     A core that ends below half its design value has not started, so it has not settled
@@ -24,13 +25,13 @@ def settling(time, value, start, stop):
     if not final > 0.5 * VCORE_DESIGN:
         return stop - start, final, False
     span = (time >= start) & (time <= stop)
-    outside = np.abs(value[span] - final) > BAND * final
+    outside = np.abs(value[span] - final) > band * final
     if not outside.any():
         return 0.0, final, True
     last = np.flatnonzero(outside)[-1]
     times = time[span]
     if last + 1 >= len(times):
-        raise BenchError(f"core current still outside 5 % at {stop * 1e6:.0f} us")
+        raise BenchError(f"still outside {band:.0%} at {stop * 1e6:.0f} us")
     return float(times[last + 1] - start), final, True
 
 
@@ -41,6 +42,10 @@ def figures():
     enable, _, restarted = settling(time, vcore, EN_HIGH, STOP)
     yield "settle_us", settle * 1e6
     yield "enable_us", enable * 1e6
+    # vref within 1 %, printed: it is not the bias current that the rows judge
+    vref = plot["v(xdut.vref)"]
+    yield "vref_settle_us", settling(time, vref, RAMP_END, EN_LOW, VREF_BAND)[0] * 1e6
+    yield "vref_enable_us", settling(time, vref, EN_HIGH, STOP, VREF_BAND)[0] * 1e6
     yield "started", int(started)
     yield "restarted", int(restarted)
     yield "vcore_mv", final * 1e3

@@ -10,6 +10,7 @@ from karbiquad.measure import MeasureError
 
 TARGET_HZ = 1.0e6
 THD_AMPLITUDE = 7.5e-3  # per side, so 30 mVpp differential
+LOW_HZ = 100e3  # supply to out is also read here, below the band
 SETTLE_PERIODS = 20
 THD_PERIODS = 10
 
@@ -44,6 +45,7 @@ def trimmed(setup, code, f0):
         # supply rejection: the supply alone carries AC, at f0
         "alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0", "alter @vdd[acmag] = 1",
         f"ac lin 1 {f0:.6g} {f0:.6g}", "write supply.raw v(out)",
+        f"ac lin 1 {LOW_HZ:.6g} {LOW_HZ:.6g}", "write supply_low.raw v(out)",
         f"alterparam amp={THD_AMPLITUDE}", f"alterparam ftone={f0:.6g}", "reset",
         f"tran {period / 400:.4g} {stop:.4g} 0 {period / 200:.4g}", "write tone.raw v(out)",
     ]
@@ -53,6 +55,7 @@ def trimmed(setup, code, f0):
 
     noise = read_raw(setup["dir"] / "noise.raw")[0]
     supply = abs(read_raw(setup["dir"] / "supply.raw")[0]["v(out)"][0])
+    supply_low = abs(read_raw(setup["dir"] / "supply_low.raw")[0]["v(out)"][0])
     idle = read_raw(setup["dir"] / "idle.raw")[0]
     tone = read_raw(setup["dir"] / "tone.raw")[0]
     check_bias(idle["v(xdut.xbias.ncore)"][-1], "idle transient")
@@ -63,14 +66,14 @@ def trimmed(setup, code, f0):
         thd = thd_dbc(tone.axis, tone["v(out)"], f0, THD_PERIODS)
     except MeasureError as error:
         raise BenchError(str(error)) from None
-    return idd, rms, thd, supply
+    return idd, rms, thd, supply, supply_low
 
 
 def figures():
     setup = corner()
     fits = search(setup)
     code, f0 = best_code({c: fit.f0 for c, fit in fits.items()}, TARGET_HZ)
-    idd, rms, thd, supply = trimmed(setup, code, f0)
+    idd, rms, thd, supply, supply_low = trimmed(setup, code, f0)
     yield "code", code
     yield "f0_khz", f0 / 1e3
     yield "q", fits[code].q
@@ -80,6 +83,7 @@ def figures():
     yield "thd_dbc", thd
     # from the supply to out against from the differential input to out, at f0
     yield "psrr_db", 20 * np.log10(abs(fits[code].gain) / supply)
+    yield "supply_100k_db", 20 * np.log10(supply_low)
     for c, fit in fits.items():
         yield f"f0_code{c}_khz", fit.f0 / 1e3
         yield f"q_code{c}", fit.q

@@ -11,20 +11,20 @@ cw_enb enb vss 2f
 * Design point at tt: v(ncore) = 87.6 mV across Rb (174 kOhm), 0.50 uA per branch,
 * 100 nA in each w=1 l=4 contract device on pbias and nbias.
 * nmos diode, five units of the nbias contract device
-xdiode1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdiode2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdiode3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdiode4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdiode5 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdiode1 nbiascore nbiascore vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdiode2 nbiascore nbiascore vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdiode3 nbiascore nbiascore vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdiode4 nbiascore nbiascore vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdiode5 nbiascore nbiascore vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * K = 8 device, 40 um against 5 um
-xwide1 pbias nbias ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xwide2 pbias nbias ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xwide3 pbias nbias ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xwide4 pbias nbias ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xwide5 pbias nbias ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xwide6 pbias nbias ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xwide7 pbias nbias ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xwide8 pbias nbias ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xwide1 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xwide2 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xwide3 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xwide4 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xwide5 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xwide6 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xwide7 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xwide8 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 * Rb, trimmed for 100 nA in the contract devices
 xrb ncore vss vss sky130_fd_pr__res_high_po w=0.35 l=174
 cw_ncore ncore vss 2f
@@ -35,16 +35,23 @@ xpdiode3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=
 xpdiode4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpdiode5 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * pmos mirror into the nmos diode
-xpmirror1 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpmirror2 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpmirror3 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpmirror4 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpmirror5 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpmirror1 nbiascore pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpmirror2 nbiascore pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpmirror3 nbiascore pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpmirror4 nbiascore pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpmirror5 nbiascore pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* NBIAS FILTER
+* The core's nbias carries the supply ripple that its pbias takes on at 1 MHz. The filter
+* (pole near 80 kHz with the sinks' gates) keeps it out of the follower and driver sinks.
+xnbias_filter nbiascore nbias vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xnbias_cap nbias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+cw_nbiascore nbiascore vss 2f
 
 * ENABLE GATING
 * long L against hot leakage
 xpbias_off pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnbias_off nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnbias_off nbiascore enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * START-UP
 * The start node is dynamic: it is set high while en is low, or coupled up
@@ -56,25 +63,32 @@ xstart_cap start vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xstart_pull pbias start startsource vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xstart_enable startsource en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * core running detector
-xstart_detect start nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xstart_detect start nbiascore vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 cw_start start vss 2f
 cw_startsource startsource vss 2f
 
-* VREF DIVIDER
-* 0.12 vdd at 0.5 uA
-* Lengths include the 964 ohm head and end terms of each resistor; with both
-* switches open the bypass capacitor holds vref while en is low.
-xref_switch dividertop enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xref_top dividertop vref vss sky130_fd_pr__res_high_po w=0.35 l=3188.8
-xref_bottom vref dividerbottom vss sky130_fd_pr__res_high_po w=0.35 l=434
-* wide switch, its on-resistance adds to the bottom leg
-xref_return dividerbottom en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 4.6 pF rather than 10 pF: the noise corner stays near 90 kHz, and vref still
-* settles to 1 % within about 7 us of the end of the supply ramp at ss_cold.
+* VREF LEVEL
+* Ten pbias units through Rref: 0.22 V at tt from the bias, so that vref does not follow
+* vdd. Ten rather than five units halve Rref, for a 2 us time constant with the bypass,
+* and average the units' mismatch.
+xref_source1 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_source2 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_source3 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_source4 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_source5 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_source6 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_source7 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_source8 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_source9 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_source10 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Rref stays connected with en low, so vref sleeps at vss and not at the units' leakage level.
+xref_resistor vref vss vss sky130_fd_pr__res_high_po w=0.35 l=216
+* 9.2 pF: the p gates of VDBA1 couple about 1 % of the supply into vref at 1 MHz through
+* 4.6 pF, this halves it.
 xref_cap1 vref vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 xref_cap2 vref vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
-cw_dividertop dividertop vss 2f
-cw_dividerbottom dividerbottom vss 2f
+xref_cap3 vref vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+xref_cap4 vref vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 
 * VRZ STACK
 * pmos source, six units of the pbias contract device
