@@ -23,7 +23,7 @@ xc2 c2in code2 vdrv 0 kbq_pin_driver
 xc3 c3in code3 vdrv 0 kbq_pin_driver
 
 * BIAS AND TUNING
-xbias vdd 0 en pbias nbias vref vrz kbq_bias
+xbias vdd 0 en pbias nbias vref vrz vcas kbq_bias
 xdac vdd 0 pbias code0 code1 code2 code3 ib1 ib2 kbq_dac
 
 * VDBA1: p on vref, n on w2 through the test source vn1, z held by vz1
@@ -34,11 +34,11 @@ vz1 z1 0 dc 0.9 ac 0
 * VDBA2: p on w1 through vp2, n on w2 through vn2, z held by vz2
 vp2 p2 w1 dc 0 ac 0
 vn2 n2 w2 dc 0 ac 0
-xvdba2 vdd 0 p2 n2 z2 w2 ib2 nbias en kbq_vdba2
+xvdba2 vdd 0 p2 n2 z2 w2 ib2 nbias en vcas kbq_vdba2
 vz2 z2 0 dc 0.9 ac 0
 
 * OUTPUT DRIVER on z2, with the filter's 1 pF load
-xout vdd 0 z2 out nbias kbq_outbuf
+xout vdd 0 z2 out nbias vcas kbq_outbuf
 cload out 0 1p
 
 * TEST CURRENTS into w1 and w2, for their conductance and capacitance

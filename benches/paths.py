@@ -20,7 +20,7 @@ from karbiquad import best_code, read_raw
 from trim import TARGET_HZ, search
 
 LOW_HZ = 100e3
-NODES = ("vref", "vrz", "nbias", "ib1", "ib2")
+NODES = ("vref", "vrz", "nbias", "vcas", "ib1", "ib2")
 DRIVERS = ("xbias", "xdac")
 
 # supply groups of the direct paths; wire capacitance to vdd stays on vdd ("parasitics")
@@ -38,7 +38,7 @@ def group_of(cell, model, gate):
             return f"wells{cell[-1]}"
         if pfet and (gate == "enb" or gate.startswith("control")):
             return "flipped"
-        if not pfet and gate == "z":
+        if not pfet and gate in ("z", "cascode"):
             return f"follower{cell[-1]}"
     if cell == "kbq_outbuf" and not pfet:
         return "driver"

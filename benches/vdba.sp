@@ -4,7 +4,7 @@ karbiquad VDBA transconductance, follower gain and lag at 1 MHz, code 8
 
 * BIAS AND DAC AT CODE 8
 .include benches/code8.spice
-xbias vdd 0 en pbias nbias vref vrz kbq_bias
+xbias vdd 0 en pbias nbias vref vrz vcas kbq_bias
 xdac vdd 0 pbias code0 code1 code2 code3 ib1 ib2 kbq_dac
 
 * VDBA1, p driven, n at vref, z held
@@ -17,7 +17,7 @@ cw1 w1 0 80f
 * VDBA2, p driven, n at vref, z held
 vp2 p2 vref dc 0 ac 1
 vz2 z2 0 dc 0.8 ac 0
-xvdba2 vdd 0 p2 vref z2 w2 ib2 nbias en kbq_vdba2
+xvdba2 vdd 0 p2 vref z2 w2 ib2 nbias en vcas kbq_vdba2
 * w2 drives the n gates of both VDBAs (105 fF measured) and its wire, with margin
 cw2 w2 0 155f
 

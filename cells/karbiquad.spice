@@ -5,12 +5,12 @@
 .subckt karbiquad vdd vss en code0 code1 code2 code3 inp inn out
 
 * BIAS AND TUNING
-xbias vdd vss en pbias nbias vref vrz kbq_bias
+xbias vdd vss en pbias nbias vref vrz vcas kbq_bias
 xdac vdd vss pbias code0 code1 code2 code3 ib1 ib2 kbq_dac
 
 * BIQUAD
 xvdba1 vdd vss vref w2 z1 w1 ib1 nbias en kbq_vdba1
-xvdba2 vdd vss w1 w2 z2 w2 ib2 nbias en kbq_vdba2
+xvdba2 vdd vss w1 w2 z2 w2 ib2 nbias en vcas kbq_vdba2
 * C1 = 1.46 pF and C2 = 3.65 pF (r = 2.5) put code 8 near 1.0 MHz at tt
 * C1 top plate on z1, bottom plate lifted by inp
 xc1 z1 inp sky130_fd_pr__cap_mim_m3_1 w=26.86 l=26.86
@@ -20,7 +20,7 @@ xc2 z2 vss sky130_fd_pr__cap_mim_m3_1 w=42.56 l=42.56
 xr z2 vrz vss sky130_fd_pr__res_high_po w=0.35 l=224
 
 * OUTPUT DRIVER
-xout vdd vss z2 out nbias kbq_outbuf
+xout vdd vss z2 out nbias vcas kbq_outbuf
 
 * inn stays open because the bandpass connection drives one plate of C1
 
@@ -29,6 +29,7 @@ cw_pbias pbias vss 5f
 cw_nbias nbias vss 5f
 cw_vref vref vss 5f
 cw_vrz vrz vss 5f
+cw_vcas vcas vss 5f
 cw_ib1 ib1 vss 5f
 cw_ib2 ib2 vss 5f
 cw_z1 z1 vss 5f

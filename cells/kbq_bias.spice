@@ -1,4 +1,4 @@
-.subckt kbq_bias vdd vss en pbias nbias vref vrz
+.subckt kbq_bias vdd vss en pbias nbias vref vrz vcas
 * Wire load rule: 2 fF on each internal net; ports get theirs at the top level.
 * Junctions: as=ad=w*0.29, ps=pd=2*(w+0.29).
 
@@ -89,6 +89,16 @@ xref_cap1 vref vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 xref_cap2 vref vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 xref_cap3 vref vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 xref_cap4 vref vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+
+* CASCODE LEVEL
+* Two nmos diodes on one pbias unit, 1.0 to 1.3 V over the corners. The VDBA2 follower and
+* the driver drain through cascodes on this level, which keeps their drains, and with them
+* w2 and out, off the supply.
+xcas_source vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcas_upper vcas vcas casmid vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcas_lower casmid casmid vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcas_cap vcas vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+cw_casmid casmid vss 2f
 
 * VRZ STACK
 * pmos source, six units of the pbias contract device

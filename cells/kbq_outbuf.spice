@@ -1,11 +1,12 @@
 * Wire loads: 2 fF on each internal net of a cell, ports get theirs at the top level.
-* This cell has no internal net.
 
-.subckt kbq_outbuf vdd vss in out nbias
+.subckt kbq_outbuf vdd vss in out nbias cascode
 
 * FOLLOWER
 * copy of the VDBA follower and its sink, so that out sits at the w level
-xfollower vdd in out vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xfollower drain in out vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* cascode against the supply, as in VDBA2
+xcascode vdd cascode drain vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * SINK
 * 15 nbias units, 1.45 uA at tt; the pole with 1 pF sits near 6 MHz
@@ -24,5 +25,8 @@ xsink12 out nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.5
 xsink13 out nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsink14 out nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsink15 out nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* WIRE LOAD
+cw_drain drain vss 2f
 
 .ends kbq_outbuf

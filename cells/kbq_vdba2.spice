@@ -1,4 +1,4 @@
-.subckt kbq_vdba2 vdd vss p n z w ib nbias en
+.subckt kbq_vdba2 vdd vss p n z w ib nbias en cascode
 
 * BIAS
 * ib diode, two units, long L for match
@@ -62,7 +62,10 @@ xmirror_output_upper z mirror mirror_output vss sky130_fd_pr__nfet_01v8 w=3.2 l=
 
 * FOLLOWER
 * same in both VDBAs, replica must match
-xfollower vdd z w vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollower followerdrain z w vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Cascode on the drain. w2 feeds both n inputs, and the follower's own gm/gds of about 140
+* put 0.7 % of the supply on it.
+xfollower_cascode vdd cascode followerdrain vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * sink, 15 nbias units
 xfollower_sink1 w nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfollower_sink2 w nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -92,5 +95,6 @@ cw_supply1 supply1 vss 2f
 cw_supply2 supply2 vss 2f
 cw_mirror_input mirror_input vss 2f
 cw_mirror_output mirror_output vss 2f
+cw_followerdrain followerdrain vss 2f
 
 .ends kbq_vdba2
