@@ -69,26 +69,31 @@ cw_startsource startsource vss 2f
 
 * VREF LEVEL
 * Ten pbias units through Rref: 0.22 V at tt from the bias, so that vref does not follow
-* vdd. Ten rather than five units halve Rref, for a 2 us time constant with the bypass,
+* vdd. Ten rather than five units halve Rref, which keeps the time constants near 1 us,
 * and average the units' mismatch.
-xref_source1 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xref_source2 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xref_source3 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xref_source4 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xref_source5 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xref_source6 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xref_source7 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xref_source8 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xref_source9 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xref_source10 vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_source1 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_source2 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_source3 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_source4 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_source5 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_source6 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_source7 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_source8 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_source9 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_source10 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * Rref stays connected with en low, so vref sleeps at vss and not at the units' leakage level.
-xref_resistor vref vss vss sky130_fd_pr__res_high_po w=0.35 l=216
-* 9.2 pF: the p gates of VDBA1 couple about 1 % of the supply into vref at 1 MHz through
-* 4.6 pF, this halves it.
+xref_resistor reflevel vss vss sky130_fd_pr__res_high_po w=0.35 l=216
+xref_levelcap1 reflevel vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+xref_levelcap2 reflevel vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+* Second pole: pbias carries about 2 % of the supply at 1 MHz, and the units pass it on
+* as current. The 9.2 pF at vref also takes the p gates of VDBA1, which couple supply
+* ripple back into it.
+xref_filter reflevel vref vss sky130_fd_pr__res_high_po w=0.35 l=100
 xref_cap1 vref vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 xref_cap2 vref vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 xref_cap3 vref vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 xref_cap4 vref vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+cw_reflevel reflevel vss 2f
 
 * CASCODE LEVEL
 * Two nmos diodes on one pbias unit, 1.0 to 1.3 V over the corners. The VDBA2 follower and
