@@ -22,9 +22,11 @@ xc1 c1in code1 vdrv 0 kbq_pin_driver
 xc2 c2in code2 vdrv 0 kbq_pin_driver
 xc3 c3in code3 vdrv 0 kbq_pin_driver
 
+.include loop.spice
+
 * BIAS AND TUNING
 xbias vdd 0 en pbias nbias vref vrz kbq_bias
-xdac vdd 0 pbias code0 code1 code2 code3 ib1 ib2 kbq_dac
+xdac vdd 0 pbias code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 ib1 ib2 kbq_dac
 
 * VDBA1: p on vref, n on w2 through the test source vn1, z held by vz1
 vn1 n1 w2 dc 0 ac 0

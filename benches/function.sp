@@ -15,6 +15,8 @@ xc1 low code1 vdrv 0 kbq_pin_driver
 xc2 low code2 vdrv 0 kbq_pin_driver
 xc3 enin code3 vdrv 0 kbq_pin_driver
 
+.include benches/loop.spice
+
 * MIXER, 10 mV A SIDE FOR EACH TONE
 vcm cm 0 0.9
 vp1 srcp p1 sin(0 10m 125k)
@@ -26,7 +28,7 @@ vn3 n2 cm sin(0 -10m 8meg)
 xmix srcp srcn inp inn kbq_mixer
 
 * FILTER AND LOAD
-xdut vdd 0 en code0 code1 code2 code3 inp inn out karbiquad
+xdut vdd 0 en code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 inp inn out karbiquad
 cload out 0 1p
 
 .control

@@ -50,9 +50,21 @@ def corner():
         raise BenchError(f"{missing} is not set; run this bench through signoff") from None
 
 
-def filter_deck(title, setup, code, control, extra=""):
-    """A deck of the whole filter in its bench: supply, pin drivers, mixer source and 1 pF load."""
+def loop_levels(loop_code, loop_select):
+    """Parameters of benches/loop.spice for a loop code of 0 to 127."""
+    if not 0 <= loop_code < 128 or loop_select not in (0, 1):
+        raise BenchError(f"no loop code {loop_code} with loop_select {loop_select}")
+    bits = [f"loop{bit}={(loop_code >> bit) & 1}" for bit in range(7)]
+    return [f"loop_select={loop_select}"] + bits
+
+
+def filter_deck(title, setup, code, control, extra="", loop_code=0, loop_select=0):
+    """A deck of the whole filter in its bench: supply, pin drivers, mixer source and 1 pF load.
+
+    The loop pins start at loop_code and loop_select; alter_loop_code changes them.
+    """
     bits = " ".join(f"b{bit}={(code >> bit) & 1}" for bit in range(4))
+    loop = " ".join(loop_levels(loop_code, loop_select))
     return f"""{title}
 .include {setup['header']}
 .include {setup['netlist']}
@@ -76,6 +88,10 @@ xc1 c1in code1 vdrv 0 kbq_pin_driver
 xc2 c2in code2 vdrv 0 kbq_pin_driver
 xc3 c3in code3 vdrv 0 kbq_pin_driver
 
+* LOOP PINS
+.include {ROOT}/benches/loop.spice
+.param {loop}
+
 * MIXER
 .param vcm={{vdd/2}} amp=0 ftone=1meg
 vsp srcp 0 dc {{vcm}} ac 0.5 sin({{vcm}} {{amp}} {{ftone}})
@@ -83,7 +99,7 @@ vsn srcn 0 dc {{vcm}} ac -0.5 sin({{vcm}} {{-amp}} {{ftone}})
 xmix srcp srcn inp inn kbq_mixer
 
 * FILTER AND LOAD
-xdut vdd 0 en code0 code1 code2 code3 inp inn out karbiquad
+xdut vdd 0 en code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 inp inn out karbiquad
 cload out 0 1p
 {extra}
 .control
@@ -96,6 +112,10 @@ set num_threads=1
 
 def alter_code(code):
     return "\n".join(f"alterparam b{bit}={(code >> bit) & 1}" for bit in range(4)) + "\nreset"
+
+
+def alter_loop_code(loop_code, loop_select=1):
+    return "\n".join(f"alterparam {level}" for level in loop_levels(loop_code, loop_select)) + "\nreset"
 
 
 def run_ngspice(setup, name, deck, minutes=10):

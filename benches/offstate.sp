@@ -2,8 +2,9 @@ karbiquad DC supply current with en held low
 .include cells/karbiquad.spice
 .include benches/fixture.spice
 
-* SUPPLY, EN LOW, CODE 15
-* Code 15 turns every DAC bit on, so that no source is hidden by its switch.
+* SUPPLY, EN LOW, CODE 15, LOOP CODE 127 SELECTED
+* Code 15 and loop code 127 with loop_select high turn every DAC bit on, so that no source
+* is hidden by its switch.
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vhigh high 0 {vdd}
@@ -13,13 +14,15 @@ xc0 high code0 vdrv 0 kbq_pin_driver
 xc1 high code1 vdrv 0 kbq_pin_driver
 xc2 high code2 vdrv 0 kbq_pin_driver
 xc3 high code3 vdrv 0 kbq_pin_driver
+.include benches/loop.spice
+.param loop_select=1 loop0=1 loop1=1 loop2=1 loop3=1 loop4=1 loop5=1 loop6=1
 
 * QUIET MIXER
 vcm cm 0 0.9
 xmix cm cm inp inn kbq_mixer
 
 * FILTER AND LOAD
-xdut vdd 0 en code0 code1 code2 code3 inp inn out karbiquad
+xdut vdd 0 en code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 inp inn out karbiquad
 cload out 0 1p
 
 * VDBAS ALONE, INPUTS SWEPT

@@ -4,8 +4,9 @@ karbiquad VDBA transconductance, follower gain and lag at 1 MHz, code 8
 
 * BIAS AND DAC AT CODE 8
 .include benches/code8.spice
+.include benches/loop.spice
 xbias vdd 0 en pbias nbias vref vrz kbq_bias
-xdac vdd 0 pbias code0 code1 code2 code3 ib1 ib2 kbq_dac
+xdac vdd 0 pbias code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 ib1 ib2 kbq_dac
 
 * VDBA1, p driven, n at vref, z held
 vp1 p1 vref dc 0 ac 1

@@ -6,8 +6,9 @@ karbiquad VDBA1 alone: transconductance peaking and lag at 1 MHz, code 8
 
 * BIAS AND DAC AT CODE 8
 .include benches/code8.spice
+.include benches/loop.spice
 xbias vdd 0 en pbias nbias vref vrz kbq_bias
-xdac vdd 0 pbias code0 code1 code2 code3 ib1 ib2 kbq_dac
+xdac vdd 0 pbias code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 ib1 ib2 kbq_dac
 * ib2 into a diode, as VDBA2 would take it
 xib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=1.6 l=2 as=0.464 ad=0.464 ps=3.18 pd=3.18
 

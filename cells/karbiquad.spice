@@ -2,11 +2,11 @@
 * blocks here. Pins get their load from the bench. kbq_vdba1 is drawn and carries none: its
 * extracted netlist brings its own.
 
-.subckt karbiquad vdd vss en code0 code1 code2 code3 inp inn out
+.subckt karbiquad vdd vss en code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 inp inn out
 
 * BIAS AND TUNING
 xbias vdd vss en pbias nbias vref vrz kbq_bias
-xdac vdd vss pbias code0 code1 code2 code3 ib1 ib2 kbq_dac
+xdac vdd vss pbias code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 ib1 ib2 kbq_dac
 
 * BIQUAD
 xvdba1 vdd vss vref w2 z1 w1 ib1 nbias en kbq_vdba1
@@ -36,5 +36,14 @@ cw_z2 z2 vss 5f
 cw_w1 w1 vss 5f
 cw_w2 w2 vss 5f
 cw_en en vss 5f
+* the loop's code, wired from the tuning logic
+cw_loop_select loop_select vss 5f
+cw_loop0 loop0 vss 5f
+cw_loop1 loop1 vss 5f
+cw_loop2 loop2 vss 5f
+cw_loop3 loop3 vss 5f
+cw_loop4 loop4 vss 5f
+cw_loop5 loop5 vss 5f
+cw_loop6 loop6 vss 5f
 
 .ends karbiquad

@@ -4,7 +4,11 @@ from pathlib import Path
 
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
-BIT_WIDTH_WORDS = {1: "one", 2: "two", 4: "four", 8: "eight"}
+BIT_WIDTH_WORDS = {1: "one", 2: "two", 4: "four", 8: "eight", 16: "sixteen"}
+# loop bits that only the loop drives: name, loop pin, fraction of the LSB
+LOOP_ONLY_BITS = (("quarter", "loop0", 0.25), ("half", "loop1", 0.5), ("coarse", "loop6", 16))
+# loop pins of the shared bits 0 to 3, a quarter LSB apart from the fine bits
+SHARED_LOOP_OFFSET = 2
 
 
 def junctions(width):
@@ -59,16 +63,52 @@ def write():
     netlist = Netlist()
     netlist.comment("Written by cells/kbq_dac.py from its unit arrays; edit the script, not this file.")
     netlist.blank()
-    netlist.lines.append(".subckt kbq_dac vdd vss pbias code0 code1 code2 code3 ib1 ib2")
+    netlist.lines.append(".subckt kbq_dac vdd vss pbias code0 code1 code2 code3 loop_select "
+                         + " ".join(f"loop{bit}" for bit in range(7)) + " ib1 ib2")
     netlist.blank()
 
-    netlist.comment("CODE INVERTERS")
+    netlist.comment("CODE SELECT")
     netlist.comment("switch gates, active low")
-    netlist.comment("long L for low leakage")
+    netlist.comment("static CMOS, long L for low leakage")
+    netlist.comment("loop_select low: bits 0 to 3 follow the pins, the loop only bits are off")
+    netlist.comment("loop_select high: bits 0 to 3 follow loop2 to loop5")
+    netlist.blank()
+    netlist.comment("pin select, inverted loop_select")
+    netlist.device("pin_select_pull_up", "pin_select", "loop_select", "vdd", "vdd", PFET, INVERTER)
+    netlist.device("pin_select_pull_down", "pin_select", "loop_select", "vss", "vss", NFET, INVERTER)
+    netlist.internal_nets.append("pin_select")
+
     for bit in range(4):
-        netlist.device(f"code{bit}_pull_up", f"switch{bit}", f"code{bit}", "vdd", "vdd", PFET, INVERTER)
-        netlist.device(f"code{bit}_pull_down", f"switch{bit}", f"code{bit}", "vss", "vss", NFET, INVERTER)
-        netlist.internal_nets.append(f"switch{bit}")
+        loop = f"loop{bit + SHARED_LOOP_OFFSET}"
+        gate = f"switch{bit}"
+        netlist.blank()
+        netlist.comment(f"bit {bit}, code{bit} or {loop}, and-or-invert")
+        # pull-down: code and pin_select in series, beside loop and loop_select in series
+        netlist.device(f"{gate}_code_pull_down", gate, f"code{bit}", f"{gate}_code", "vss", NFET, INVERTER)
+        netlist.device(f"{gate}_pin_select_pull_down", f"{gate}_code", "pin_select", "vss", "vss", NFET,
+                       INVERTER)
+        netlist.device(f"{gate}_loop_pull_down", gate, loop, f"{gate}_loop", "vss", NFET, INVERTER)
+        netlist.device(f"{gate}_loop_select_pull_down", f"{gate}_loop", "loop_select", "vss", "vss", NFET,
+                       INVERTER)
+        # pull-up: code beside pin_select, in series with loop beside loop_select
+        netlist.device(f"{gate}_code_pull_up", f"{gate}_up", f"code{bit}", "vdd", "vdd", PFET, INVERTER)
+        netlist.device(f"{gate}_pin_select_pull_up", f"{gate}_up", "pin_select", "vdd", "vdd", PFET,
+                       INVERTER)
+        netlist.device(f"{gate}_loop_pull_up", gate, loop, f"{gate}_up", "vdd", PFET, INVERTER)
+        netlist.device(f"{gate}_loop_select_pull_up", gate, "loop_select", f"{gate}_up", "vdd", PFET,
+                       INVERTER)
+        netlist.internal_nets.extend([gate, f"{gate}_code", f"{gate}_loop", f"{gate}_up"])
+
+    for name, loop, _ in LOOP_ONLY_BITS:
+        gate = f"switch_{name}"
+        netlist.blank()
+        netlist.comment(f"{name} bit, {loop} with loop_select, nand")
+        netlist.device(f"{gate}_loop_pull_up", gate, loop, "vdd", "vdd", PFET, INVERTER)
+        netlist.device(f"{gate}_loop_select_pull_up", gate, "loop_select", "vdd", "vdd", PFET, INVERTER)
+        netlist.device(f"{gate}_loop_pull_down", gate, loop, f"{gate}_low", "vss", NFET, INVERTER)
+        netlist.device(f"{gate}_loop_select_pull_down", f"{gate}_low", "loop_select", "vss", "vss", NFET,
+                       INVERTER)
+        netlist.internal_nets.extend([gate, f"{gate}_low"])
     netlist.blank()
 
     netlist.comment("IB1 SOURCES")
@@ -95,6 +135,20 @@ def write():
         netlist.switch(f"ib1_bit{bit}_switch", f"ib1_bit{bit}", f"switch{bit}", "ib1")
     netlist.blank()
 
+    netlist.comment("loop only bits, off unless loop_select is high")
+    for name, loop, lsb in LOOP_ONLY_BITS:
+        netlist.blank()
+        if lsb < 1:
+            levels = round(2 / lsb)
+            netlist.comment(f"{name} LSB, {levels} high")
+            netlist.stack(f"ib1_{name}", f"ib1_{name}", levels, 1)
+        else:
+            units = round(lsb / 2)
+            netlist.comment(f"{name} bit, {lsb} LSB as {BIT_WIDTH_WORDS[units]} units")
+            netlist.units(f"ib1_{name}", f"ib1_{name}", units)
+        netlist.switch(f"ib1_{name}_switch", f"ib1_{name}", f"switch_{name}", "ib1")
+    netlist.blank()
+
     netlist.comment("IB2 SOURCES")
     netlist.comment("The LSB is a five high stack of units. Such a stack runs 1 to 7 % above a fifth of a")
     netlist.comment("unit, so all four bits use it for a clean DNL and the base keeps plain units where it can.")
@@ -111,6 +165,20 @@ def write():
         netlist.comment(f"bit {bit}, five high, {BIT_WIDTH_WORDS[width]} wide")
         netlist.stack(f"ib2_bit{bit}", f"ib2_bit{bit}", 5, width)
         netlist.switch(f"ib2_bit{bit}_switch", f"ib2_bit{bit}", f"switch{bit}", "ib2")
+    netlist.blank()
+
+    netlist.comment("loop only bits, off unless loop_select is high")
+    netlist.comment("The fine bits are taller stacks; their error is a small part of a small step.")
+    for name, loop, lsb in LOOP_ONLY_BITS:
+        netlist.blank()
+        if lsb < 1:
+            levels = round(5 / lsb)
+            netlist.comment(f"{name} LSB, {levels} high")
+            netlist.stack(f"ib2_{name}", f"ib2_{name}", levels, 1)
+        else:
+            netlist.comment(f"{name} bit, five high, {BIT_WIDTH_WORDS[lsb]} wide like bits 0 to 3")
+            netlist.stack(f"ib2_{name}", f"ib2_{name}", 5, lsb)
+        netlist.switch(f"ib2_{name}_switch", f"ib2_{name}", f"switch_{name}", "ib2")
     netlist.blank()
 
     netlist.comment("WIRE LOAD")

@@ -385,6 +385,8 @@ pin             kind                function
 vdd, vss        supply              1.62 to 1.98 V, -20 to 85 C
 en              CMOS input          1 runs the filter, 0 turns every current off
 code0 to code3  CMOS input, static  tuning code, code3 is the most significant bit
+loop_select     CMOS input, static  0: the DAC takes code0 to code3; 1: loop0 to loop6
+loop0 to loop6  CMOS input, static  the tuning loop's code, 12 + L/4 LSB
 inp             input               bandpass input through the mixer's 5 kOhm half
 inn             input               the mixer's other half, left open
 out             output              near 0.12 vdd, drives 1 pF

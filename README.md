@@ -145,6 +145,8 @@ from the GDS (`layout/picture.py`).
 | vdd, vss | supply | 1.62 to 1.98 V |
 | en | CMOS input | 1 runs the filter, 0 turns every current off, each rising edge restarts the bias |
 | code0 to code3 | CMOS input, static | tuning code, code3 is the most significant bit |
+| loop_select | CMOS input, static | 0: the DAC takes code0 to code3, exactly as before; 1: it takes loop0 to loop6 |
+| loop0 to loop6 | CMOS input, static | the tuning loop's code L, 12 + L/4 LSB: loop2 to loop5 switch the sources of code0 to code3, loop0 and loop1 a quarter and a half LSB, loop6 16 LSB |
 | inp | input | bandpass input, lifts C1 through the mixer's 5 kOhm half |
 | inn | input | the mixer's other half, left open |
 | out | output | bandpass output near vref (0.12 vdd), drives 1 pF |
@@ -154,7 +156,7 @@ from the GDS (`layout/picture.py`).
 | cell | contents | ports | current at tt |
 |---|---|---|---|
 | kbq_bias | constant-gm beta multiplier (K = 8, Rb of 174 kOhm), dynamic start-up, en gating, vref divider, vrz replica stack | vdd vss en pbias nbias vref vrz | 2.1 uA |
-| kbq_dac | base of 12 LSB plus binary 1-2-4-8 sources of pbias units, outputs ib1 and ib2 near 5:2 | vdd vss pbias code0 code1 code2 code3 ib1 ib2 | in the VDBAs |
+| kbq_dac | base of 12 LSB plus binary 1-2-4-8 sources of pbias units, loop only sources of a quarter, a half and 16 LSB, a static CMOS select between the pins and the loop, outputs ib1 and ib2 near 5:2 | vdd vss pbias code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 ib1 ib2 | in the VDBAs |
 | kbq_vdba1 | two PMOS-input DFVF cells, self-cascode NMOS mirror, NMOS follower, enable switches; drawn | vdd vss p n z w ib nbias en | 5.1 uA |
 | kbq_vdba2 | the same circuit at 2/5 of the transconductor current | vdd vss p n z w ib nbias en | 2.9 uA |
 | kbq_outbuf | NMOS follower, a copy of the VDBA follower, driving 1 pF | vdd vss in out nbias | 1.45 uA |
@@ -168,7 +170,7 @@ while the blocks were brought up.
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block and the top level `karbiquad.spice`; `kbq_dac.spice` is written by `cells/kbq_dac.py` |
-| benches/ | ngspice decks, their post scripts and the trim and model command benches; `core.spice` holds the design core level that decks and scripts read, `blocks.spice` the blocks of the model bench |
+| benches/ | ngspice decks, their post scripts and the trim and model command benches; `core.spice` holds the design core level that decks and scripts read, `blocks.spice` the blocks of the model bench, `loop.spice` the loop pins' drivers (low unless a bench sets them) |
 | layout/ | the klayout.db script of kbq_vdba1 and the script that draws its picture |
 | karbiquad/ | Python: raw-file reader, f0 and Q fit, tone amplitudes, THD, integrated noise, picks, and the filter model (`model.py`) |
 | tests/ | pytest, with own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
