@@ -136,6 +136,8 @@ def write():
     netlist.blank()
 
     netlist.comment("loop only bits, off unless loop_select is high")
+    netlist.comment("Their gates hang 130 more units on pbias whether on or off. The pin codes keep their")
+    netlist.comment("currents, but the load on pbias moves the filter's Q by 0.14 % and f0 by 0.05 % at tt.")
     for name, loop, lsb in LOOP_ONLY_BITS:
         netlist.blank()
         if lsb < 1:

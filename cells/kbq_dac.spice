@@ -113,6 +113,8 @@ xib1_bit3_4 ib1_bit3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.
 xib1_bit3_switch ib1 switch3 ib1_bit3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * loop only bits, off unless loop_select is high
+* Their gates hang 130 more units on pbias whether on or off. The pin codes keep their
+* currents, but the load on pbias moves the filter's Q by 0.14 % and f0 by 0.05 % at tt.
 
 * quarter LSB, 8 high
 xib1_quarter_level1 ib1_quarter_level1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
