@@ -173,3 +173,24 @@ trim bench (CI run on a fresh clone of commit 2248a16, 2026-12-25). The second h
 at ss, 85 C, 1.62 V reaches -50.0 dBc on the transistors (doc/crossings.rst), still 15 dB
 inside the specification's -35 dBc. A closer vrz replica would buy linearity there; the
 circuit stays as it is because every row holds.
+
+Loop code bits and their load on pbias
+--------------------------------------
+
+kbq_dac now takes a loop code L of 0 to 127 (12 + L/4 LSB) beside the pins' code, chosen by
+loop_select through static CMOS gates (an and-or-invert gate for each bit that both share, a
+nand for each loop only bit). The dac bench (benches/dac.sp, 128 loop codes and 16 pin codes
+into copies of the VDBAs' ib diodes) gives loop code 127 at 43.8 LSB on ib1 and 44.7 to 45.0
+LSB on ib2, a worst step of 2.20 to 2.22 % on ib1 and 2.25 to 2.27 % on ib2, every step
+positive (at least 0.18 LSB, at the carry into the coarse bit), and pin code c equal to loop
+code 4c within 3.3 ppm at tt, ff_hot and ss_cold. The fine stacks run above their fraction
+(the quarter at 0.267 LSB on ib1 and 0.272 LSB on ib2 at tt), as the five-high stack does.
+
+The pin codes keep their currents exactly, but the loop only sources add 130 unit gates on
+pbias, on or off. That load alone moves the trim bench at the same code: at tt f0 by +0.05 %,
+Q by +0.14 %, output noise by -0.33 %, THD from -55.1 to -54.7 dBc and PSRR from 17.7 to 17.1
+dB; with the new sources' gates tied to vdd by hand the figures return to the old ones to the
+last digit. The bias also settles later after en rises (3.4 us against 1.9 us at tt, 3.7 us
+at ss_cold). Gating the loop only sources' gates off pbias while loop_select is low would
+remove the load at the pin codes, but switching 130 gates from vdd onto pbias would then pull
+the core far off its level at every loop_select edge, so the load stays.
