@@ -189,8 +189,8 @@ code 4c within 3.3 ppm at tt, ff_hot and ss_cold. The fine stacks run above thei
 The pin codes keep their currents exactly, but the loop only sources add 130 unit gates on
 pbias, on or off. That load alone moves the trim bench at the same code: at tt f0 by +0.05 %,
 Q by +0.14 %, output noise by -0.33 %, THD from -55.1 to -54.7 dBc and PSRR from 17.7 to 17.1
-dB; with the new sources' gates tied to vdd by hand the figures return to the old ones to the
-last digit. The bias also settles later after en rises (3.4 us against 1.9 us at tt, 3.7 us
+dB. With the new sources' gates tied to vdd by hand (one AC run at code 8), f0 and Q return
+to the old 1016.58 kHz and 1.9971. The bias also settles later after en rises (3.4 us against 1.9 us at tt, 3.7 us
 at ss_cold). Gating the loop only sources' gates off pbias while loop_select is low would
 remove the load at the pin codes, but switching 130 gates from vdd onto pbias would then pull
 the core far off its level at every loop_select edge, so the load stays.
