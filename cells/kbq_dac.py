@@ -7,7 +7,7 @@ NFET = "sky130_fd_pr__nfet_01v8"
 BIT_WIDTH_WORDS = {1: "one", 2: "two", 4: "four", 8: "eight", 16: "sixteen"}
 # loop bits that only the loop drives: name, loop pin, fraction of the LSB
 LOOP_ONLY_BITS = (("quarter", "loop0", 0.25), ("half", "loop1", 0.5), ("coarse", "loop6", 16))
-# loop pins of the shared bits 0 to 3, a quarter LSB apart from the fine bits
+# the loop counts quarter LSBs, so bit k of the pins' code is bit k + 2 of the loop's
 SHARED_LOOP_OFFSET = 2
 
 
