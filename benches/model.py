@@ -47,6 +47,7 @@ SWEEPS = 4
 # .noise runs of each code: output, and which blocks' noise is read there and where it acts.
 # The bias and DAC reach several outputs; the model adds those shares as uncorrelated.
 # The bench's pin drivers are not part of the filter and are left out.
+PIN_DRIVERS = {"xen", "xc0", "xc1", "xc2", "xc3", "xloop_select"} | {f"xloop{bit}" for bit in range(7)}
 NOISE_RUNS = {
     "hz1": {"vdba1": "z1", "bias": "z1"},
     "hz2": {"vdba2": "z2", "bias": "z2"},
@@ -264,7 +265,7 @@ def noise_sources(plots, followers, celsius):
                 block = "driver"
             elif instance == "xresistor":
                 block = "R"
-            elif instance in ("xen", "xc0", "xc1", "xc2", "xc3"):
+            elif instance in PIN_DRIVERS:
                 block = "pins"
             else:
                 raise BenchError(f"noise of an unknown device {name}")

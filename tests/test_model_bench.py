@@ -80,7 +80,8 @@ def test_noise_of_each_block_lands_where_it_acts():
             f"onoise.m.xout.xsink1.{DEVICE}": 6e-12,
             "onoise_r.xresistor.rbody": 7e-12,
             f"onoise.m.xen.xp1.{DEVICE}": 1e-15,
-        }, total=math.sqrt(3**2 + 4**2 + 1 + 2**2 + 5**2 + 6**2 + 7**2 + 1e-6) * 1e-12))
+            f"onoise.m.xloop6.xn2.{DEVICE}": 1e-15,
+        }, total=math.sqrt(3**2 + 4**2 + 1 + 2**2 + 5**2 + 6**2 + 7**2 + 2e-6) * 1e-12))
     sources = bench.noise_sources(outputs, FOLLOWERS, 27.0)
     found = {(s.block, s.node): s.density[0] for s in sources}
     assert found[("vdba1", "z1")] == pytest.approx(3e-12)
