@@ -80,7 +80,8 @@ def top_level_copies():
 
 
 def follower_devices(netlist):
-    """Instance names (lower case) of each VDBA's devices with a drain or source on w."""
+    """Instance names (lower case) of each VDBA's devices with a drain or source on w, or on
+    the drain between VDBA2's follower and its cascode."""
     text = Path(netlist).read_text().lower()
     result = {}
     for cell in ("kbq_vdba1", "kbq_vdba2"):
@@ -88,7 +89,7 @@ def follower_devices(netlist):
         if not body:
             raise BenchError(f"the netlist has no {cell}")
         names = {line.split()[0] for line in body.group(1).splitlines()
-                 if line.startswith("x") and "w" in (line.split()[1], line.split()[3])}
+                 if line.startswith("x") and {"w", "followerdrain"} & {line.split()[1], line.split()[3]}}
         if not names:
             raise BenchError(f"{cell} has no device on w")
         result[cell] = names

@@ -102,7 +102,8 @@ cw_reflevel reflevel vss 2f
 xcas_source vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xcas_upper vcas vcas casmid vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xcas_lower casmid casmid vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcas_cap vcas vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 0.5 pF: one unit charges it within a few us of the core
+xcas_cap vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 cw_casmid casmid vss 2f
 
 * VRZ STACK
