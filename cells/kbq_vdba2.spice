@@ -1,12 +1,14 @@
 .subckt kbq_vdba2 vdd vss p n z w ib nbias en
 
 * BIAS
-* ib diode, two units, long L for match
-xdiode1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xdiode2 ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* ib diode, two units
+* The diode and sinks set gm2 through their current match, so they are four times the
+* area that their density needs (6.4 um2 each).
+xdiode1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xdiode2 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
 * DFVF sinks at ib/2
-xsink1 control1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsink2 control2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xsink1 control1 ib vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsink2 control2 ib vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * INPUT QUAD
 * All four groups are the same unit in one n-well at vdd, for a common-centroid quad.
@@ -53,11 +55,12 @@ xsupply2 supply2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 p
 * Self-cascode pairs. The lower device sits at the edge of saturation (Vds about
 * 0.1 V) by design; the pair gives more output resistance at z than one long
 * device of the same gate area.
+* Lower devices at four times the area of W/L for match; their mismatch moves gm2.
 * input side
-xmirror_input_lower mirror_input mirror vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmirror_input_lower mirror_input mirror vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmirror_input_upper mirror mirror mirror_input vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
 * output side
-xmirror_output_lower mirror_output mirror vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmirror_output_lower mirror_output mirror vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmirror_output_upper z mirror mirror_output vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * FOLLOWER
