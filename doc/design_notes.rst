@@ -173,3 +173,77 @@ trim bench (CI run on a fresh clone of commit 2248a16, 2026-12-25). The second h
 at ss, 85 C, 1.62 V reaches -50.0 dBc on the transistors (doc/crossings.rst), still 15 dB
 inside the specification's -35 dBc. A closer vrz replica would buy linearity there; the
 circuit stays as it is because every row holds.
+
+f0 spread under mismatch
+------------------------
+
+The qspread bench put f0 at code 8 between 899 and 1114 kHz over its 30 mismatch samples at tt,
+a sigma of 60.2 kHz or 6.01 % of the mean (``signoff sim signoff/karbiquad.toml qspread
+--corner tt -j 2``, 2026-12-25 03:39 UTC, commit ea44809). The plan asks for at most 3 %, and
+the row f0_mismatch now prints that figure in every sign-off run.
+
+We found the contributors from the kit's mismatch model, which is a Vt shift per MOS device,
+a sheet resistance error per poly resistor and an area error per MIM capacitor. One ngspice
+start at tt without mismatch, on the schematics of all five blocks, gave each device in turn
+its one-sigma delvto on top of its nominal value, ran op and AC at code 8, fitted f0 with
+``fit_bandpass`` and restored the device. R, both Rb halves, C1 and C2 got their one-sigma
+values the same way. The sigma of f0 is the root sum of squares of the shifts, and a group's
+share is its part of that sum. The deck and its script are scratch files under build/ and
+were run by hand on 2026-12-25.
+
+The shares before and after the resizing, in percent of the variance and in kHz of sigma:
+
+===========================  ==========  ==========  =========  =========
+group                        before (%)  before kHz  after (%)  after kHz
+===========================  ==========  ==========  =========  =========
+VDBA2 input quad             24.3        36.8        39.7       37.4
+VDBA2 ib diode and sinks     19.4        32.8        5.9        14.4
+VDBA2 lower mirror devices   14.0        27.9        3.1        10.5
+bias core                    21.9        34.9        18.5       25.5
+DAC ib2 sources              1.3         8.5         2.1        8.7
+DAC ib1 sources              1.1         7.7         1.7        7.8
+VDBA1 input quad             7.4         20.3        11.8       20.4
+VDBA1 ib diode and sinks     6.1         18.4        9.7        18.5
+VDBA1 lower mirror devices   4.5         15.8        7.2        15.9
+all others                   0.2         3.0         0.1        2.2
+total                        100         74.6        100        59.3
+===========================  ==========  ==========  =========  =========
+
+The sum (74.6 kHz, 7.3 %) is 24 % above the 30-sample sigma. The sum is taken on the schematic
+of VDBA1 and the samples on its extraction, and a sigma from 30 samples is itself uncertain by
+about 13 %. The suspected VDBA2 diode and sinks were a fifth of the variance, not the whole of
+it. Every VDBA group acts through the same path: the DC current that each DFVF cell and the
+mirror deliver at z sets where the input devices settle, and gm follows their current. In the
+bias core the pbias diode dominates (14.6 kHz per unit), because every DAC source copies it.
+
+We changed three groups:
+
+- VDBA2's ib diode and sinks from w=0.8 l=2 to w=1.6 l=4, and the two lower mirror devices
+  from w=0.42 l=1 to w=0.84 l=2. Both keep their current density at four times the area.
+  The larger junctions and gates add 0.4 degree of lag to VDBA2 at 1 MHz (4.48 against 4.10
+  degrees at tt, 4.94 against 4.53 at ss_cold, vdba bench), and gm peaking stays below
+  0.01 dB at the three corners. Q at the trimmed code is 2.00 at tt and 2.08 at ss_cold, as
+  before. VDBA1 lags less with the new bias core (3.34 against 3.52 degrees at tt), which
+  takes up most of VDBA2's added lag.
+- The bias core at twice the units (ten diodes on each side, sixteen K devices) with Rb as two
+  of the old resistors in parallel. Every unit keeps its 100 nA and pbias and nbias keep their
+  levels, so the DAC and the followers see the same bias. The supply current at tt rises from
+  11.68 to 12.68 uA.
+
+We also tried the VDBA2 quad at larger area. At w=2 l=2 the DFVF loop peaks by 10.9 dB in the
+vdba bench at tt. At w=1.4 l=1.4 it stays flat, but VDBA2 lags a further 0.45 degree, and
+one of the 30 samples reached Q = 2.33, outside the Q window. The quad is therefore unchanged
+and is now the largest share.
+
+After the change the qspread bench gives f0 from 929 to 1116 kHz, a sigma of 42.4 kHz or
+4.20 % of the mean (same command, 2026-12-25 04:22 UTC, commit ff60255), and Q from 1.85 to
+2.27. The sum of shares gives 59.3 kHz (5.8 %). The target of 3 % is not met. VDBA1, which is
+drawn and was not changed, gives 31.6 kHz (3.1 %) in the sum by itself, and the VDBA2 quad
+another 37.4 kHz. Meeting 3 % needs VDBA1's sinks, mirror and quad redrawn at larger area, and
+a VDBA2 quad whose DFVF loop stays stable at twice the area. The row f0_mismatch stands on the
+pending list until then.
+
+The figures before the change come from ``signoff sim signoff/karbiquad.toml vdba trim --corner
+tt,ss_cold -j 2`` on commit ea44809 and those after from ``signoff sim signoff/karbiquad.toml
+vdba trim --corner tt,ss_cold,ff_hot -j 2`` on the resized cells (both 2026-12-25). The
+start-up, edges and function benches pass at the three corners after the change.
