@@ -179,14 +179,14 @@ f0 spread under mismatch
 
 The qspread bench put f0 at code 8 between 899 and 1114 kHz over its 30 mismatch samples at tt,
 a sigma of 60.2 kHz or 6.01 % of the mean (``signoff sim signoff/karbiquad.toml qspread
---corner tt -j 2``, 2026-12-25 03:39 UTC, commit ea44809). The plan asks for at most 3 %, and
+--corner tt -j 2``, 2026-12-25 03:39 UTC, commit ea44809). The target is at most 3 %, and
 the row f0_mismatch now prints that figure in every sign-off run.
 
 We found the contributors from the kit's mismatch model, which is a Vt shift per MOS device,
 a sheet resistance error per poly resistor and an area error per MIM capacitor. One ngspice
 start at tt without mismatch, on the schematics of all five blocks, gave each device in turn
 its one-sigma delvto on top of its nominal value, ran op and AC at code 8, fitted f0 with
-``fit_bandpass`` and restored the device. R, both Rb halves, C1 and C2 got their one-sigma
+``fit_bandpass`` and restored the device. R, Rb, C1 and C2 got their one-sigma
 values the same way. The sigma of f0 is the root sum of squares of the shifts, and a group's
 share is its part of that sum. The deck and its script are scratch files under build/ and
 were run by hand on 2026-12-25.
