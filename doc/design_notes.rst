@@ -246,4 +246,5 @@ pending list until then.
 The figures before the change come from ``signoff sim signoff/karbiquad.toml vdba trim --corner
 tt,ss_cold -j 2`` on commit ea44809 and those after from ``signoff sim signoff/karbiquad.toml
 vdba trim --corner tt,ss_cold,ff_hot -j 2`` on the resized cells (both 2026-12-25). The
-start-up, edges and function benches pass at the three corners after the change.
+start-up, edges and function benches pass at the three corners after the change, and the model
+bench agrees with the transistors on f0 within 0.66 % at tt and ss_cold (ff_hot not run).
