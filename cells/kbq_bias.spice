@@ -8,15 +8,22 @@ xenable_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.12
 cw_enb enb vss 2f
 
 * CONSTANT-GM CORE
-* Design point at tt: v(ncore) = 87.6 mV across Rb (174 kOhm), 0.50 uA per branch,
+* Design point at tt: v(ncore) = 87.6 mV across Rb (87 kOhm), 1.0 uA per branch,
 * 100 nA in each w=1 l=4 contract device on pbias and nbias.
-* nmos diode, five units of the nbias contract device
+* Ten units on each side rather than five cut by 1.4 the Vt mismatch that the pbias diode
+* carries into every DAC source and so into f0.
+* nmos diode, ten units of the nbias contract device
 xdiode1 nbiascore nbiascore vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdiode2 nbiascore nbiascore vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdiode3 nbiascore nbiascore vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdiode4 nbiascore nbiascore vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdiode5 nbiascore nbiascore vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* K = 8 device, 40 um against 5 um
+xdiode6 nbiascore nbiascore vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdiode7 nbiascore nbiascore vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdiode8 nbiascore nbiascore vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdiode9 nbiascore nbiascore vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdiode10 nbiascore nbiascore vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* K = 8 device, 80 um against 10 um
 xwide1 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xwide2 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xwide3 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
@@ -25,21 +32,40 @@ xwide5 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45
 xwide6 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xwide7 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xwide8 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
-* Rb, trimmed for 100 nA in the contract devices
-xrb ncore vss vss sky130_fd_pr__res_high_po w=0.35 l=174
+xwide9 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xwide10 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xwide11 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xwide12 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xwide13 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xwide14 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xwide15 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xwide16 pbias nbiascore ncore vss sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* Rb, trimmed for 100 nA in the contract devices, two halves in parallel
+xrb1 ncore vss vss sky130_fd_pr__res_high_po w=0.35 l=174
+xrb2 ncore vss vss sky130_fd_pr__res_high_po w=0.35 l=174
 cw_ncore ncore vss 2f
-* pmos diode, five units of the pbias contract device
+* pmos diode, ten units of the pbias contract device
 xpdiode1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpdiode2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpdiode3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpdiode4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpdiode5 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpdiode6 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpdiode7 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpdiode8 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpdiode9 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpdiode10 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * pmos mirror into the nmos diode
 xpmirror1 nbiascore pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpmirror2 nbiascore pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpmirror3 nbiascore pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpmirror4 nbiascore pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpmirror5 nbiascore pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpmirror6 nbiascore pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpmirror7 nbiascore pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpmirror8 nbiascore pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpmirror9 nbiascore pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpmirror10 nbiascore pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * NBIAS FILTER
 * The core's nbias carries the supply ripple that its pbias takes on at 1 MHz. The filter
