@@ -107,8 +107,10 @@ xref_source7 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0
 xref_source8 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xref_source9 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xref_source10 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_source11 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xref_source12 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * Rref stays connected with en low, so vref sleeps at vss and not at the units' leakage level.
-xref_resistor reflevel vss vss sky130_fd_pr__res_high_po w=0.35 l=216
+xref_resistor reflevel vss vss sky130_fd_pr__res_high_po w=0.35 l=180
 xref_levelcap1 reflevel vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 xref_levelcap2 reflevel vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 * Second pole: pbias carries about 2 % of the supply at 1 MHz, and the units pass it on
