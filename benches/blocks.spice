@@ -25,18 +25,18 @@ xc3 c3in code3 vdrv 0 kbq_pin_driver
 .include loop.spice
 
 * BIAS AND TUNING
-xbias vdd 0 en pbias nbias vref vrz vcas kbq_bias
+xbias vdd 0 en pbias nbias vref vrz vcas well kbq_bias
 xdac vdd 0 pbias code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 ib1 ib2 kbq_dac
 
 * VDBA1: p on vref, n on w2 through the test source vn1, z held by vz1
 vn1 n1 w2 dc 0 ac 0
-xvdba1 vdd 0 vref n1 z1 w1 ib1 nbias en kbq_vdba1
+xvdba1 vdd 0 vref n1 z1 w1 ib1 nbias en well kbq_vdba1
 vz1 z1 0 dc 0.9 ac 0
 
 * VDBA2: p on w1 through vp2, n on w2 through vn2, z held by vz2
 vp2 p2 w1 dc 0 ac 0
 vn2 n2 w2 dc 0 ac 0
-xvdba2 vdd 0 p2 n2 z2 w2 ib2 nbias en vcas kbq_vdba2
+xvdba2 vdd 0 p2 n2 z2 w2 ib2 nbias en vcas well kbq_vdba2
 vz2 z2 0 dc 0.9 ac 0
 
 * OUTPUT DRIVER on z2, with the filter's 1 pF load

@@ -22,7 +22,7 @@ xc3 c3in code3 vdrv 0 kbq_pin_driver
 .include benches/loop.spice
 
 * BIAS AND DAC
-xbias vdd 0 en pbias nbias vref vrz kbq_bias
+xbias vdd 0 en pbias nbias vref vrz vcas well kbq_bias
 xdac vdd 0 pbias code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 ib1 ib2 kbq_dac
 
 * VDBA IB DIODES

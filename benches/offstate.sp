@@ -32,8 +32,8 @@ cload out 0 1p
 vddv vddv 0 {vdd}
 vp p 0 0
 vn n 0 0
-xvdba1 vddv 0 p n z1 w1 ib1 0 en kbq_vdba1
-xvdba2 vddv 0 p n z2 w2 ib2 0 en vddv kbq_vdba2
+xvdba1 vddv 0 p n z1 w1 ib1 0 en vddv kbq_vdba1
+xvdba2 vddv 0 p n z2 w2 ib2 0 en vddv vddv kbq_vdba2
 
 .control
 set num_threads=1

@@ -5,20 +5,20 @@ karbiquad VDBA transconductance, follower gain and lag at 1 MHz, code 8
 * BIAS AND DAC AT CODE 8
 .include benches/code8.spice
 .include benches/loop.spice
-xbias vdd 0 en pbias nbias vref vrz vcas kbq_bias
+xbias vdd 0 en pbias nbias vref vrz vcas well kbq_bias
 xdac vdd 0 pbias code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 ib1 ib2 kbq_dac
 
 * VDBA1, p driven, n at vref, z held
 vp1 p1 vref dc 0 ac 1
 vz1 z1 0 dc 0.8 ac 0
-xvdba1 vdd 0 p1 vref z1 w1 ib1 nbias en kbq_vdba1
+xvdba1 vdd 0 p1 vref z1 w1 ib1 nbias en well kbq_vdba1
 * w1 drives the p gates of VDBA2 (29 fF measured) and its wire, with margin
 cw1 w1 0 80f
 
 * VDBA2, p driven, n at vref, z held
 vp2 p2 vref dc 0 ac 1
 vz2 z2 0 dc 0.8 ac 0
-xvdba2 vdd 0 p2 vref z2 w2 ib2 nbias en vcas kbq_vdba2
+xvdba2 vdd 0 p2 vref z2 w2 ib2 nbias en vcas well kbq_vdba2
 * w2 drives the n gates of both VDBAs (105 fF measured) and its wire, with margin
 cw2 w2 0 155f
 

@@ -7,7 +7,7 @@ karbiquad VDBA1 alone: transconductance peaking and lag at 1 MHz, code 8
 * BIAS AND DAC AT CODE 8
 .include benches/code8.spice
 .include benches/loop.spice
-xbias vdd 0 en pbias nbias vref vrz vcas kbq_bias
+xbias vdd 0 en pbias nbias vref vrz vcas well kbq_bias
 xdac vdd 0 pbias code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 ib1 ib2 kbq_dac
 * ib2 into a diode, as VDBA2 would take it
 xib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=1.6 l=2 as=0.464 ad=0.464 ps=3.18 pd=3.18
@@ -15,7 +15,7 @@ xib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=1.6 l=2 as=0.464 ad=0.464 ps=3.18 pd=
 * VDBA1, p driven, n at vref, z held
 vp p vref dc 0 ac 1
 vz z 0 dc 0.8 ac 0
-xdut vdd 0 p vref z w ib1 nbias en kbq_vdba1
+xdut vdd 0 p vref z w ib1 nbias en well kbq_vdba1
 * VDBA2's p gates (29 fF measured) and the wire, with margin
 cw w 0 80f
 

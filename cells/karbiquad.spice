@@ -5,12 +5,12 @@
 .subckt karbiquad vdd vss en code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 inp inn out
 
 * BIAS AND TUNING
-xbias vdd vss en pbias nbias vref vrz vcas kbq_bias
+xbias vdd vss en pbias nbias vref vrz vcas well kbq_bias
 xdac vdd vss pbias code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 ib1 ib2 kbq_dac
 
 * BIQUAD
-xvdba1 vdd vss vref w2 z1 w1 ib1 nbias en kbq_vdba1
-xvdba2 vdd vss w1 w2 z2 w2 ib2 nbias en vcas kbq_vdba2
+xvdba1 vdd vss vref w2 z1 w1 ib1 nbias en well kbq_vdba1
+xvdba2 vdd vss w1 w2 z2 w2 ib2 nbias en vcas well kbq_vdba2
 * C1 = 1.46 pF and C2 = 3.65 pF (r = 2.5) put code 8 near 1.0 MHz at tt
 * C1 top plate on z1, bottom plate lifted by inp
 xc1 z1 inp sky130_fd_pr__cap_mim_m3_1 w=26.86 l=26.86
@@ -30,6 +30,7 @@ cw_nbias nbias vss 5f
 cw_vref vref vss 5f
 cw_vrz vrz vss 5f
 cw_vcas vcas vss 5f
+cw_well well vss 5f
 cw_ib1 ib1 vss 5f
 cw_ib2 ib2 vss 5f
 cw_z1 z1 vss 5f

@@ -1,4 +1,4 @@
-.subckt kbq_bias vdd vss en pbias nbias vref vrz vcas
+.subckt kbq_bias vdd vss en pbias nbias vref vrz vcas well
 * Wire load rule: 2 fF on each internal net; ports get theirs at the top level.
 * Junctions: as=ad=w*0.29, ps=pd=2*(w+0.29).
 
@@ -121,4 +121,13 @@ xrz_base replicasource vss vss sky130_fd_pr__res_high_po w=0.35 l=361
 * bypass for the filter R current
 xrz_cap vrz vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 cw_replicasource replicasource vss 2f
+
+* QUIET WELL
+* The VDBA quads' n-wells, a copy of vdd through 200 kOhm and 5 pF (pole near 160 kHz)
+* that carries no DC current, so that the quads' body effect does not pass the supply on.
+xwell_filter vdd well vss sky130_fd_pr__res_high_po w=0.35 l=200
+xwell_cap well vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* The clamp conducts only when a fast supply edge leaves well more than a Vt below vdd, so
+* the p+ sources at vdd inside the well are never forward biased by more than about 0.6 V.
+xwell_clamp well well vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends kbq_bias

@@ -149,9 +149,10 @@ def vertical(layer, x, y1, y2, width=0.26):
     return draw(layer, x - width / 2, y1, x + width / 2, y2)
 
 
-def tap(kind, x1, y1, x2, y2, metal=True, inset=0.12, overlap=0.0):
+def tap(kind, x1, y1, x2, y2, metal=True, inset=0.12, overlap=0.0, short=False):
     """tap stripe with licons down its middle and li end to end, optionally mcons and
-    met1; overlap runs li and met1 on into the stripes it abuts"""
+    met1; overlap runs li and met1 on into the stripes it abuts, short stops the met1's
+    far end at the last mcon"""
     x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
     draw(TAP, x1, y1, x2, y2)
     draw(NSDM if kind == "n" else PSDM, x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
@@ -175,7 +176,7 @@ def tap(kind, x1, y1, x2, y2, metal=True, inset=0.12, overlap=0.0):
         draw(LI, start - overlap, middle - 0.085, stop + overlap, middle + 0.085)
         contacts = db.DBox(first - 0.08, middle - 0.085, last + 0.08, middle + 0.085)
     if metal:
-        strap(contacts, start - overlap, stop + overlap)
+        strap(contacts, start - overlap, None if short else stop + overlap)
 
 
 def tie(strips, pads, reach=None):
@@ -270,16 +271,19 @@ P_PIN = vertical(MET2, CONNECTORS["p"], track(2, "p"), TOP)
 N_PIN = vertical(MET2, CONNECTORS["n"], track(2, "n"), TOP)
 
 # N-WELL TAPS
-# stripes beside and under the quad, ring round the well
+# The well is the quiet net well, filtered from vdd in the bias and carrying no DC
+# current. Its ring and stripes are li, with met1 on the side stripes only; the met1
+# over the top and under-quad stripes is the vdd rail.
 UNDER_QUAD = -0.415        # tap centres
 WELL_BOTTOM = -3.635
 draw(NWELL, -QUAD_EDGE - TAP_WIDTH - WELL, WELL_BOTTOM - 0.145 - WELL, QUAD_EDGE + TAP_WIDTH + WELL, TOP)
-tap("n", -QUAD_EDGE - TAP_WIDTH, 11.5, QUAD_EDGE + TAP_WIDTH, 11.79)
-tap("n", -QUAD_EDGE, UNDER_QUAD - 0.145, QUAD_EDGE, UNDER_QUAD + 0.145, inset=0.22, overlap=TAP_WIDTH / 2)
+tap("n", -QUAD_EDGE - TAP_WIDTH, 11.5, QUAD_EDGE + TAP_WIDTH, 11.79, metal=False)
+tap("n", -QUAD_EDGE, UNDER_QUAD - 0.145, QUAD_EDGE, UNDER_QUAD + 0.145, inset=0.22, overlap=TAP_WIDTH / 2,
+    metal=False)
 tap("n", -QUAD_EDGE - TAP_WIDTH, WELL_BOTTOM - 0.145, QUAD_EDGE + TAP_WIDTH, WELL_BOTTOM + 0.145, metal=False)
 for side in (-1, 1):
     tap("n", side * QUAD_EDGE, WELL_BOTTOM + 0.145, side * (QUAD_EDGE + TAP_WIDTH), 11.5,
-        inset=0.22, overlap=TAP_WIDTH / 2)
+        inset=0.22, overlap=TAP_WIDTH / 2, short=True)
 
 # FLIPPED DEVICES AND SUPPLY SWITCHES
 # supply gate down on enb, flipped gate up to its control trunk, drain under its
@@ -294,7 +298,7 @@ for side, common, control in ((-1, "common2", "control2"), (1, "common1", "contr
     flipped, gates = transistor("p", 1, 1, side * (inner + 1.58), -2.35,
                                 orient=db.DTrans.R0 if side < 0 else db.DTrans.M90)
     draw(PSDM, side * (inner + 2.93 + IMPLANT), -2.85 - IMPLANT, side * (inner - IMPLANT), -0.85 + IMPLANT)
-    draw(LI, supply[0].left, supply[0].bottom, supply[0].right, UNDER_QUAD)
+    strap(supply[0], high=UNDER_QUAD)
     link = (supply[1], flipped[0])
     draw(LI, min(box.left for box in link), -2.2, max(box.right for box in link), -1.5)
 
@@ -317,7 +321,7 @@ for side, common, control in ((-1, "common2", "control2"), (1, "common1", "contr
 # pfet under the quad, nfet beside the mirror; en in met1, enb in met2
 enable_p, pad_p = transistor("p", 0.42, 0.15, -7.0, -2.43, orient=db.DTrans.M0)
 enable_n, pad_n = transistor("n", 0.42, 0.15, -7.0, -8.56)
-draw(LI, -QUAD_EDGE - 0.2, enable_p[0].bottom, enable_p[0].right, enable_p[0].top)
+strap(enable_p[0], high=UNDER_QUAD)
 draw(LI, -8.915, enable_n[0].bottom, enable_n[0].right, enable_n[0].top)
 en = pad_p[0].center().x
 mcon(pad_p[0])
@@ -433,8 +437,15 @@ draw(MCON, gate.x - 0.085, gate.y - 0.085, gate.x + 0.085, gate.y + 0.085)
 vertical(MET1, gate.x, gate.y - 0.145, Z_Y, width=0.23)
 via(gate.x, Z_Y)
 strap(follower[1], high=STRIPE_1 + 0.13)
-horizontal(MET1, follower[1].center().x, QUAD_EDGE + 0.145, STRIPE_1)
-vertical(MET1, QUAD_EDGE + 0.145, STRIPE_1, WELL_BOTTOM)
+
+# VDD RAIL
+# met1 over the top stripe, down the right side beside the well's stripe to the follower
+# drain, and along the under-quad stripe to the supply switches and the enable pfet
+VDD_X = 7.2
+horizontal(MET1, follower[1].center().x, VDD_X, STRIPE_1)
+horizontal(MET1, -1, VDD_X + 0.13, 11.645)
+vertical(MET1, VDD_X, STRIPE_1, 11.645)
+horizontal(MET1, enable_p[0].center().x - 0.13, VDD_X, UNDER_QUAD)
 
 # FOLLOWER SINK
 # fifteen w=1 l=4 units stood upright in two rows of eight and seven, each row on one
@@ -491,6 +502,7 @@ for net, low in (("common1", COMMON_Y), ("control1", CONTROL_Y), ("mirror", mirr
 
 # PORTS
 label(MET1, "vdd", db.DBox(-1, 11.515, 1, 11.775))
+label(MET1, "well", db.DBox(-QUAD_EDGE - 0.275, 10.5, -QUAD_EDGE - 0.015, 11.0))
 label(MET1, "vss", db.DBox(-1, BOTTOM_TAP - 0.13, 1, BOTTOM_TAP + 0.13))
 label(MET2, "p", db.DBox(P_PIN.left, TOP - 0.3, P_PIN.right, TOP))
 label(MET2, "n", db.DBox(N_PIN.left, TOP - 0.3, N_PIN.right, TOP))
