@@ -3,11 +3,16 @@
 The bias outputs (vref, vrz, nbias, ib1 and ib2) are lifted as nodes. A second copy of the
 filter has each of them cut between its driver and its loads, the load side held by a source
 at the operating point of the whole filter, and every device terminal on vdd moved to a global
-net of its group (the quads' n-wells, the flipped devices' supply, the followers' drains, the
-rest), each fed from the same DC as vdd. A node's share is its transfer to out times its own
+net of its group (the quads' n-well filter, the flipped devices' supply, the followers' drains,
+the rest), each fed from the same DC as vdd. A node's share is its transfer to out times its own
 movement with the supply in the whole filter; a group's share is out with that group alone
 lifted. By superposition the shares add up to the whole supply response, which the bench
 checks. Shares are printed at f0 and at 100 kHz.
+
+The well group's share reaches out only through the well pins of the two VDBAs. A third copy
+holds each VDBA's well pin on a source of its own, for its transfer to out; times the well's
+movement in the well group's run, that splits the well share into wells1 and wells2, which
+the bench checks add up to it.
 """
 
 import re
@@ -24,18 +29,23 @@ NODES = ("vref", "vrz", "nbias", "vcas", "ib1", "ib2")
 DRIVERS = ("xbias", "xdac")
 
 # supply groups of the direct paths; wire capacitance to vdd stays on vdd ("parasitics")
-GROUPS = ("wells1", "wells2", "flipped", "follower1", "follower2", "driver", "bias", "rest")
+GROUPS = ("well", "flipped", "follower1", "follower2", "driver", "bias", "rest")
 ALL = NODES + GROUPS + ("parasitics",)
+# the well pins of the VDBA instances, for the split of the well share
+WELLS = {"wells1": "xvdba1", "wells2": "xvdba2"}
 
 DEVICE = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_01v8)\b(.*)$",
                     re.I)
+RESISTOR = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__res_high_po)\b(.*)$", re.I)
 
 
-def group_of(cell, model, gate):
+def group_of(cell, model, gate, nodes):
     pfet = "pfet" in model
+    if cell == "kbq_bias" and "well" in nodes:
+        return "well"
     if cell in ("kbq_vdba1", "kbq_vdba2"):
         if pfet and gate in ("p", "n"):
-            return f"wells{cell[-1]}"
+            return "well"
         if pfet and (gate == "enb" or gate.startswith("control")):
             return "flipped"
         if not pfet and gate in ("z", "cascode"):
@@ -57,12 +67,18 @@ def split_supply(text):
         if words and words[0].lower() == ".subckt":
             cell = words[1]
         match = DEVICE.match(line)
+        resistor = RESISTOR.match(line)
         if cell and match and "vdd" in match.group(2, 3, 4, 5):
             name, drain, gate, source, body, model, rest = match.groups()
-            group = group_of(cell, model, gate)
+            group = group_of(cell, model, gate, (drain, gate, source, body))
             nodes = [f"vdd_{group}" if node == "vdd" else node for node in (drain, gate, source, body)]
             moved[group] += 1
             line = " ".join([name, *nodes, model]) + rest
+        elif cell and resistor and "vdd" in resistor.group(2, 3, 4):
+            name, *ends, model, rest = resistor.groups()
+            group = group_of(cell, model, None, ends)
+            moved[group] += 1
+            line = " ".join([name, *(f"vdd_{group}" if node == "vdd" else node for node in ends), model]) + rest
         lines.append(line)
     missing = [group for group in GROUPS if not moved[group]]
     if missing:
@@ -70,27 +86,37 @@ def split_supply(text):
     return "\n".join(lines) + "\n"
 
 
-def cut_nodes(text, levels):
-    """The top level with each node of NODES cut: its loads move to NODE_load, held at `levels`."""
+def cut_nodes(text, levels, wells=False):
+    """The top level with each node of NODES cut: its loads move to NODE_load, held at `levels`.
+    With wells, each VDBA's well pin is also held on a source of its own, at levels["well"]."""
     lines = []
     for line in text.splitlines():
         words = line.split()
         if words and words[0].startswith("x") and words[0] not in DRIVERS:
             words = [f"{word}_load" if word in NODES and index > 0 else word
                      for index, word in enumerate(words)]
+            for path, instance in WELLS.items():
+                if wells and words[0] == instance:
+                    words = [f"well_{path}" if word == "well" and index > 0 else word
+                             for index, word in enumerate(words)]
             line = " ".join(words)
         if words and words[0].lower() == ".ends":
             lines += [f"vhold_{node} {node}_load vss dc {levels[node]:.9g} ac 0" for node in NODES]
+            if wells:
+                lines += [f"vhold_{path} well_{path} vss dc {levels['well']:.9g} ac 0" for path in WELLS]
         lines.append(line)
     loads = "\n".join(lines)
     for node in NODES:
         if f"{node}_load" not in loads:
             raise BenchError(f"cells/karbiquad.spice has no load on {node}")
+    for path, instance in WELLS.items():
+        if wells and f"well_{path}" not in loads.replace(f"vhold_{path} well_{path}", ""):
+            raise BenchError(f"cells/karbiquad.spice has no well pin on {instance}")
     return loads + "\n"
 
 
-def ac_steps(frequencies, name):
-    return [step for f in frequencies for step in (f"ac lin 1 {f:.6g} {f:.6g}", f"write {name}.raw v(out)")]
+def ac_steps(frequencies, name, probes="v(out)"):
+    return [step for f in frequencies for step in (f"ac lin 1 {f:.6g} {f:.6g}", f"write {name}.raw {probes}")]
 
 
 def figures():
@@ -103,7 +129,7 @@ def figures():
     # whole filter: each node's level and its movement with the supply
     probes = " ".join(f"v(xdut.{node})" for node in NODES)
     steps = ["op", 'echo "ncore = $&v(xdut.xbias.ncore)"']
-    steps += [f'echo "{node} = $&v(xdut.{node})"' for node in NODES]
+    steps += [f'echo "{node} = $&v(xdut.{node})"' for node in NODES + ("well",)]
     steps += ["alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0", "alter @vdd[acmag] = 1"]
     steps += [step for f in frequencies
               for step in (f"ac lin 1 {f:.6g} {f:.6g}", f"write whole.raw v(out) {probes}")]
@@ -113,7 +139,7 @@ def figures():
     log = run_ngspice(setup, "whole", filter_deck("karbiquad supply paths, whole filter", setup,
                                                    code, "set appendwrite\n" + "\n".join(steps)))
     check_bias(echoed(log, "ncore")[0], "whole filter")
-    levels = {node: echoed(log, node)[0] for node in NODES}
+    levels = {node: echoed(log, node)[0] for node in NODES + ("well",)}
     whole = read_raw(folder / "whole.raw")
     if len(whole) != 3:
         raise BenchError(f"the whole filter wrote {len(whole)} of 3 AC plots")
@@ -129,16 +155,21 @@ def figures():
     extra = f".global {' '.join(f'vdd_{group}' for group in GROUPS)}\n{supplies}"
     steps = ["op", 'echo "ncore = $&v(xdut.xbias.ncore)"', "alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0"]
     for source in [f"v.xdut.vhold_{node}" for node in NODES] + [f"vsupply_{group}" for group in GROUPS] + ["vdd"]:
-        steps += [f"alter @{source}[acmag] = 1", *ac_steps(frequencies, "cut"), f"alter @{source}[acmag] = 0"]
-    deck = filter_deck("karbiquad supply paths, bias outputs cut", {**setup, "netlist": folder / "cells_split.spice"},
-                       code, "set appendwrite\n" + "\n".join(steps), extra)
-    deck = deck.replace(f"{ROOT}/cells/karbiquad.spice", str(folder / "top_cut.spice"))
-    if "top_cut.spice" not in deck:
-        raise BenchError("the filter deck does not include cells/karbiquad.spice")
-    (folder / "cut.raw").unlink(missing_ok=True)
-    log = run_ngspice(setup, "cut", deck)
-    check_bias(echoed(log, "ncore")[0], "cut filter")
-    cut = read_raw(folder / "cut.raw")
+        steps += [f"alter @{source}[acmag] = 1", *ac_steps(frequencies, "cut", "v(out) v(xdut.well)"),
+                  f"alter @{source}[acmag] = 0"]
+
+    def cut_deck(title, name, steps):
+        deck = filter_deck(title, {**setup, "netlist": folder / "cells_split.spice"},
+                           code, "set appendwrite\n" + "\n".join(steps), extra)
+        deck = deck.replace(f"{ROOT}/cells/karbiquad.spice", str(folder / f"top_{name}.spice"))
+        if f"top_{name}.spice" not in deck:
+            raise BenchError("the filter deck does not include cells/karbiquad.spice")
+        (folder / f"{name}.raw").unlink(missing_ok=True)
+        log = run_ngspice(setup, name, deck)
+        check_bias(echoed(log, "ncore")[0], f"{name} filter")
+        return read_raw(folder / f"{name}.raw")
+
+    cut = cut_deck("karbiquad supply paths, bias outputs cut", "cut", steps)
     if len(cut) != 2 * len(ALL):
         raise BenchError(f"the cut filter wrote {len(cut)} of {2 * len(ALL)} AC plots")
     share = {}
@@ -146,6 +177,26 @@ def figures():
         for k, at in enumerate(("f0", "low")):
             out = cut[2 * index + k]["v(out)"][0]
             share[path, at] = out * moves[path, at] if path in NODES else out
+    well_run = 2 * ALL.index("well")
+    well_moves = {at: cut[well_run + k]["v(xdut.well)"][0] for k, at in enumerate(("f0", "low"))}
+
+    # third copy: each VDBA's well pin held, for its transfer
+    (folder / "top_wells.spice").write_text(
+        cut_nodes((ROOT / "cells" / "karbiquad.spice").read_text(), levels, wells=True))
+    steps = ["op", 'echo "ncore = $&v(xdut.xbias.ncore)"', "alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0"]
+    for path in WELLS:
+        source = f"v.xdut.vhold_{path}"
+        steps += [f"alter @{source}[acmag] = 1", *ac_steps(frequencies, "wells"), f"alter @{source}[acmag] = 0"]
+    held = cut_deck("karbiquad supply paths, well pins held", "wells", steps)
+    if len(held) != 2 * len(WELLS):
+        raise BenchError(f"the held wells wrote {len(held)} of {2 * len(WELLS)} AC plots")
+    for index, path in enumerate(WELLS):
+        for k, at in enumerate(("f0", "low")):
+            share[path, at] = held[2 * index + k]["v(out)"][0] * well_moves[at]
+    for at in ("f0", "low"):
+        split = sum(share[path, at] for path in WELLS)
+        if abs(split - share["well", at]) > 0.01 * abs(share["well", at]):
+            raise BenchError(f"the wells add to {abs(split):.4g}, not to the well share {abs(share['well', at]):.4g}")
 
     yield "code", code
     yield "f0_khz", f0 / 1e3
@@ -155,7 +206,7 @@ def figures():
         if abs(parts - total[at]) > 0.01 * abs(total[at]):
             raise BenchError(f"the paths add to {abs(parts):.4g}, not to the whole {abs(total[at]):.4g}")
         yield f"supply{suffix}_db", 20 * np.log10(abs(total[at]))
-        for path in ALL:
+        for path in ALL + tuple(WELLS):
             yield f"{path}{suffix}_db", 20 * np.log10(abs(share[path, at]))
             yield f"{path}{suffix}_pct", 100 * (share[path, at] * np.conj(total[at])).real / abs(total[at]) ** 2
             yield f"{path}{suffix}_deg", np.degrees(np.angle(share[path, at] / total[at]))
