@@ -31,7 +31,7 @@ cload out 0 1p
 
 .control
 set num_threads=1
-save v(vdd) v(en) v(xdut.xbias.ncore) v(xdut.xbias.start) i(vdd)
+save v(vdd) v(en) v(xdut.xbias.ncore) v(xdut.xbias.start) v(xdut.well) i(vdd)
 + @m.xdut.xbias.xstart_pull.msky130_fd_pr__nfet_01v8[id]
 tran 100n $&tstop 0 500n
 write edges.raw
