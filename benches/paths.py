@@ -1,18 +1,7 @@
 """Supply paths: the share of each path in the supply's signal at out, at the trimmed code.
 
-The bias outputs (vref, vrz, nbias, ib1 and ib2) are lifted as nodes. A second copy of the
-filter has each of them cut between its driver and its loads, the load side held by a source
-at the operating point of the whole filter, and every device terminal on vdd moved to a global
-net of its group (the quads' n-well filter, the flipped devices' supply, the followers' drains,
-the rest), each fed from the same DC as vdd. A node's share is its transfer to out times its own
-movement with the supply in the whole filter; a group's share is out with that group alone
-lifted. By superposition the shares add up to the whole supply response, which the bench
-checks. Shares are printed at f0 and at 100 kHz.
-
-The well group's share reaches out only through the well pins of the two VDBAs. A third copy
-holds each VDBA's well pin on a source of its own, for its transfer to out; times the well's
-movement in the well group's run, that splits the well share into wells1 and wells2, which
-the bench checks add up to it.
+The method is in the design notes, section "Supply rejection". The shares add up to the whole,
+which the bench checks.
 """
 
 import re

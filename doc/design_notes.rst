@@ -269,3 +269,99 @@ tt,ss_cold -j 2`` on commit ea44809 and those after from ``signoff sim signoff/k
 vdba trim --corner tt,ss_cold,ff_hot -j 2`` on the resized cells (both 2026-12-25). The
 start-up, edges and function benches pass at the three corners after the change, and the model
 bench agrees with the transistors on f0 within 0.66 % at tt and ss_cold (ff_hot not run).
+
+Supply rejection
+----------------
+
+The trim bench gave 17.5 to 18.0 dB of supply rejection at f0, input-referred, at the three
+corners, and supply to out was -27.5 dB at f0 and -21.9 dB at 100 kHz at tt. The passband gain
+from the differential input is about -9.8 dB, so 30 dB needs supply to out at or below about
+-40 dB at f0.
+
+The paths bench (benches/paths.py, ``signoff sim signoff/karbiquad.toml paths``) splits the
+supply's signal at out into its paths. It cuts the bias outputs (vref, vrz, nbias, vcas, ib1
+and ib2) between driver and loads, holds each load side at the operating point, and takes a
+node's share as its transfer to out times its own movement with the supply in the whole
+filter. Every other MOS terminal on vdd moves to a global net of its group (the quads' n-well,
+the flipped devices' supply, each follower's drain, the driver's drain, the rest), and each
+group is lifted alone. Wire capacitance to vdd stays on vdd. The shares add up to the whole,
+which the bench checks to 1 %. It prints each share in dB and its projection on the whole in
+percent, at f0 and at 100 kHz. Since the quads' n-well has its own filtered net (below), a third
+copy holds each VDBA's well pin on a source of its own, which splits the well's share into the
+two quads'. The bench holds no row and is run by hand (``make sim BENCH=paths CORNER=tt``).
+
+At tt, code 8, with VDBA1 extracted (run of 2026-12-25 on the cells of commit a7c1f63), supply to out at f0
+split as follows:
+
+===============================  ===========  ===========
+path                             at f0 (dB)   100 kHz (dB)
+===============================  ===========  ===========
+vref, divider of vdd             -33.0        -22.0
+nbias into the sinks             -32.3        -72
+VDBA2 follower drain             -38.1
+VDBA1 quad n-well                -42.5        -69
+output driver drain              -44.9        -44.8
+VDBA1 follower drain             -46.6
+VDBA2 quad n-well                -51.3        -77
+all others                       below -54
+whole                            -27.5        -21.9
+===============================  ===========  ===========
+
+vref reached out through VDBA1's p input, which the filter's low-pass from p peaks by about
+5.5 dB at f0. nbias took on the supply because pbias does: pbias carries about 2 % of the supply
+at 1 MHz (its gates to vdd against some tens of fF to ground), so the core's mirror current moves
+with it. The followers' gm/gds is only about 140 at w=8 l=0.5 (190 at l=1 and 260 at l=4 in an
+operating point at 1.45 uA), so each drain passes about 0.7 % of the supply to its source.
+
+The attempts, each measured with the paths and trim benches at the three corners:
+
+1. vref = I Rref from five pbias units (433 kOhm, same material and width as Rb) with a second
+   RC stage of 2.3 and 2.3 pF, and an RC filter of 1 MOhm on nbias. 24.9 dB at tt. vref still
+   moved by -38 dB at f0: VDBA1's p gates couple the supply back into vref through their
+   capacitance to the quad's common nodes and n-well, and 2.3 pF does not absorb it.
+2. The same five units into one 9.2 pF bypass: 30.5, 28.6 and 35.3 dB. Reviewed before it was
+   built into the cells (doc/design_review.rst, R24 to R27): the output level spread by
+   8.73 mV (sigma, 30 samples), vref took 4 us to settle and filtering at ss_cold fell to
+   14.4 dB.
+3. A longer VDBA2 follower and driver (w=16 l=1, then w=32 l=2): the follower's share went to
+   -39.7 and -37.8 dB, no better, and the change was dropped.
+4. Ten units through 216 kOhm and 9.2 pF: out_level 6.3 mV and filtering 21.4 dB at ss_cold,
+   but 26.8, 25.9 and 29.3 dB, because twice the units pass twice the current ripple.
+5. An RC of 1 MOhm and 1 pF to vdd on the units' gates: the 1 pF pulled pbias up against the
+   start-up kick, and the core did not restart after en at ss_cold. Dropped.
+6. Cascodes on the drains of the VDBA2 follower and the driver, on a cascode level from the bias
+   (two nfet diodes on one pbias unit, 1.0 to 1.3 V): their shares fell to -77 and -83 dB, yet
+   the rejection fell to 22.4 dB, because the follower's path had been cancelling part of
+   vref's.
+7. The second RC stage again, now after 9.2 pF could take the kickback: twelve units through
+   180 kOhm into 4.6 pF, then 100 kOhm into 9.2 pF at vref. vref's share fell to -45 dB, and
+   the rejection was 27.1, 26.4 and 27.8 dB. The rest was the VDBA1 quad's n-well (-42.6 dB at
+   tt) and follower. The four groups of a quad share one n-well at vdd, and their body effect
+   cancels only to about 28 dB (each group lifted alone gives -14 dB at out).
+8. A quiet n-well for both quads, reviewed first (R28 to R31): the well of each quad is its own
+   net, `well`, fed from vdd through 200 kOhm with 5 pF to vss (pole near 160 kHz) and a pfet
+   clamp. kbq_vdba1 was redrawn so that the follower drain, the supply switches and the enable
+   pfet reach vdd on their own metal; only the taps and dummies are on `well`. The well paths
+   fell to -58 and -68 dB.
+
+With all of it the sign-off run gives 49.4, 51.8 and 47.6 dB of rejection at tt, ss_cold and
+ff_hot, and -38.9, -39.0 and -38.7 dB of supply to out at 100 kHz (``signoff run
+signoff/karbiquad.toml`` on the final cells, 2026-12-25). The supply current at tt rose from
+11.68 to 13.50 uA: 1.2 uA in the reference, 0.1 uA in the cascode level and 0.5 uA more in the
+core, which has twice its units for the f0 spread above.
+
+vref now comes from the bias, not from vdd. It is 0.216 V at tt (12 units of 100 nA through
+180 kOhm), lower when cold and higher when hot, and it carries the core's and the units'
+mismatch, which out - vref does not show. The offset bench therefore prints out_level_mv, the
+output level itself, and the row out_level holds its sigma at 8 mV: 7.59 mV in the sign-off run,
+with 4.53 mV of output offset. Rref stays connected while en is low, so vref sleeps at vss
+rather than at the units' leakage level, and it is within 1 % 10.6 to 18.3 us after the end of
+the 10 us ramp and 11.6 to 17.5 us after en rises (startup bench, printed). The core is within
+5 % in 0 to 4.4 us.
+
+The well clamp does not act at ss, -20 C, where its threshold is about 0.9 V. On a dip of the
+supply to 0.4 V whose edges take 100 ns, vdd - well reaches 0.89 V at ss_cold before the well's
+own p+ junctions take the step (``signoff sim signoff/karbiquad.toml edges --corner ss_cold
+--at tedge=100n``), and 0.78 V with the bench's 1 us edges. The core restarts within 5 us in both
+cases. ngspice has no model for the substrate current of those junctions, so it was not
+simulated.

@@ -3,11 +3,18 @@ Design review
 
 The plan was reviewed before any circuit was drawn, against the specification alone. Each
 finding below was shown with a worked case. The fixes are in the plan and in the cells, and the
-last column names the test or run that covers the case. No row is pending: every part that a
-row names exists. R10 and R11 come from the review of a later change,
-an enable input on each VDBA, which was reviewed in the same way before it was built. R12 to R15
-come from a review of the first cut's corners, benches and crossings, and each changed a bench,
-a configuration or a cell.
+last column names the test or run that covers the case. R10 and R11 come from the review of a
+later change, an enable input on each VDBA, which was reviewed in the same way before it was
+built. R12 to R15 come from a review of the first cut's corners, benches and crossings, and each
+changed a bench, a configuration or a cell.
+
+R16 to R23 come from the review of the plan for on-chip tuning: the calibration oscillator, the
+tuning logic and the repairs before them. Most of them are covered by parts that are not built
+yet, and their rows say so. R24 to R31 come from two reviews of the supply rejection repairs,
+each made by a reviewer who had only the specification and the plan of the change, before the
+change was built into the cells. The first reviewed a reference level from five bias units
+with one bypass (R24 to R27), the second the form that was built, with the cascodes and the
+quiet n-well (R28 to R31).
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +144,128 @@ a configuration or a cell.
      - the drawn cell puts about 7 fF on each control node and its extraction peaks by 0.002 dB
        there; the crossing is a fourth corner of the kbq_vdba1 configuration
      - vdba1 (vdba1_stability at ff_rc_high_cold, extracted); doc/crossings.rst
+   * - R16
+     - While the filter oscillates for calibration, w1 swings 2.5 times w2. A 60 mV peak at w2
+       puts 150 mV on w1, below the follower sinks' floor at ss, 1.62 V and past VDBA2's 1 dB
+       compression, worth about 10 % of frequency.
+     - serious
+     - a slow amplitude loop on the oscillator's tail holds w1 at 20 mV peak; the comparator
+       squares w1
+     - not built yet: the osc bench (amplitude at w1, oscillation against AC f0 at the lowest,
+       middle and top loop codes, every corner) comes with the calibration oscillator
+   * - R17
+     - Switching VDBA2's n input to vref removes VDBA2's lag from z2, so the oscillation runs
+       1.05 to 1.4 % below the bandpass f0; with half a 2.5 % step and one count the loop's f0
+       error reaches 3.1 to 3.5 %.
+     - serious
+     - the target count comes from the ratio of oscillation to AC f0 measured at tt (about 121,
+       not 122), and the ratio is printed at every corner
+     - not built yet: the osc bench (ratio at every corner) and the tune bench (tune_f0 at
+       every corner)
+   * - R18
+     - vref alone cannot give 30 dB of supply rejection: with the vref path removed the other
+       paths still give between -38.7 and -24.2 dB at the output at 1 MHz.
+     - serious
+     - a path-share bench lifts every path alone; the non-vref paths are budgeted at -41 dB
+     - paths bench (printed shares, doc/design_notes.rst); trim (psrr row, every corner)
+   * - R19
+     - A calibration with auto low searches blind: the mux follows auto, every window counts
+       the pins' code, and the loop ends at its top code (2.2 MHz at tt).
+     - serious
+     - the tuning logic drives the mux select as auto or calibrating; kbq_dac takes the select
+       as its own pin (loop_select)
+     - not built yet: the logic bench's sequence with auto low; the dac bench shows the select
+       choosing between the pins and the loop bits
+   * - R20
+     - en falls during a calibration, or the oscillator does not start: the count freezes, every
+       later window reads low, and done rises near the top code.
+     - serious
+     - en synchronised into the clk domain; abort on en low, a count below 61 or a window that
+       does not close, keeping the previous code with done and osc low
+     - not built yet: the logic bench (each abort case)
+   * - R21
+     - A reset to the middle of the loop code (28 LSB) puts f0 at 1.42 MHz at tt, so auto high
+       before the first calibration leaves the filter off frequency.
+     - moderate
+     - the reset code equals pin code 8 (loop code 32, 20 LSB)
+     - not built yet: the logic bench's reset test; the dac bench prints that loop code 4c gives
+       the current of pin code c
+   * - R22
+     - A separate neighbour window can return the upper code on a non-monotonic step while a
+       lower code is nearer, so a check of "nearest" fails on its own planted case.
+     - moderate
+     - keep the two straddling counts already measured; the bench checks an error of at most
+       half the local step plus one count
+     - not built yet: the logic bench
+   * - R23
+     - The 20 us settle rounds up to one clk period and the hand-back takes another, so nine
+       windows take 1.65 ms, a fifth longer than planned for the longest ngspice run.
+     - moderate
+     - seven windows with R22's reuse, 1.28 ms
+     - not built yet: the tune bench's run time, recorded in the README
+   * - R24
+     - Supply rejection stays below 30 dB at ss_cold (28.6 dB) with vref from the bias: the
+       VDBA2 follower's drain path alone is -37.7 dB at the output, and the quads' n-well paths
+       stay, so no change of vref reaches 30 dB.
+     - serious
+     - cascodes on the drains of the VDBA2 follower and the output driver, on a cascode level
+       from the bias; the quads' n-well on its own RC-filtered net (R28 to R31)
+     - paths bench (shares at f0 and 100 kHz, printed); trim (psrr row, every corner)
+   * - R25
+     - With five reference units the output level spreads by 8.73 mV (sigma, 30 samples at
+       tt) against the 8 mV row: the units against the pbias diode give 2.7 % and the core
+       1.6 % of vref.
+     - serious
+     - twelve units and the bias core at twice its units (ten pbias diodes), 6.9 mV
+     - offset (out_level row, 30 samples)
+   * - R26
+     - With en low the reference units leak into the held bypass: vref reaches 1.47 V after a
+       10 s sleep at tt, and out is within 8 mV only 20.7 us after en rises.
+     - moderate
+     - Rref stays connected with en low, so vref sleeps at vss; it recharges within 12 to 18 us
+       of en at the three corners (1 %)
+     - startup (vref_enable_us, printed)
+   * - R27
+     - vref from the bias is highest hot: 0.263 V at ss, 1.62 V, 85 C, and 0.29 V with three
+       sigma of mismatch, above the 0.27 V window written for a divider.
+     - minor
+     - none to the circuit: the reviewer's operating points keep every device saturated at
+       that crossing, the least margin 93 mV (VDBA1's flipped device, ss, res and cap low,
+       -20 C)
+     - not rerun with the final cells: the crossings run (make crossings) is recorded in
+       doc/crossings.rst with the cells of its date
+   * - R28
+     - The quiet n-well as first planned would carry the VDBA1 follower's 1.86 uA, because its
+       drain reached vdd through the tap ring; the well would sit 0.34 V low at ff_hot and
+       forward-bias the switch sources.
+     - serious
+     - vdd has its own metal in kbq_vdba1 for the follower drain, the supply switch sources and
+       the enable pfet; the ring and the dummies are on well
+     - kbq_vdba1 sign-off (LVS with well as its own port, DRC); paths bench (well share)
+   * - R29
+     - On a fast supply edge the filtered well lags vdd, and the p+ sources at vdd inside it
+       are forward biased: 0.78 V after a dip to 0.4 V with 1 us edges at ss_cold.
+     - serious
+     - a pfet clamp from vdd to well; it does not act at ss, -20 C, where its threshold is about
+       0.9 V, and the well's own junctions then limit the step (0.89 V with 100 ns edges at
+       ss_cold, 0.78 V with 1 us edges), while the core still restarts within 5 us
+     - edges (startup_dip row, every corner; v(well) saved); by hand with 100 ns edges at
+       ss_cold. Not covered: the substrate current of the forward-biased junctions, which
+       ngspice does not model
+   * - R30
+     - 30 dB at every corner was not shown: the remaining shares added in phase give -36.5 dB,
+       and a schematic bench of the reviewer gave about 50 dB against the path bench's 27 to
+       28 dB.
+     - moderate
+     - the path bench was run on the extracted VDBA1 after the change at the three corners; its
+       shares add up to the whole within 1 %. On the schematic it gives 28.9 dB before the
+       well change (tt), close to the extraction, so the reviewer's 50 dB came from another
+       set-up.
+     - trim (psrr row at every corner, extracted VDBA1); paths bench
+   * - R31
+     - The start-up rows judge the core current only, and the new cascode level (1 pF charged
+       by 100 nA) takes 13.6 us to come within 5 % at ss_cold.
+     - minor
+     - the cascode level's capacitor is 0.5 pF; the startup bench prints vref's settling after
+       the ramp and after en
+     - startup (vref_settle_us, vref_enable_us, printed); function (filtering rows)
