@@ -1,14 +1,16 @@
 """Loop trim: f0 of the loop code nearest 1.0 MHz, with kbq_dac on the loop's code."""
 
+import numpy as np
+
 from harness import (BenchError, alter_loop_code, check_bias, corner, echoed, filter_deck,
                      filter_fit, main, run_ngspice)
 from karbiquad import best_code, read_raw
 from trim import TARGET_HZ
 
-# Every eighth loop code first, then the seven codes on each side of the best of those. Each
-# code costs about 2.5 s, most of it the operating point, so not all 128 are run.
+# Every eighth loop code first, then the codes within two of where f0 crosses 1.0 MHz between
+# them. Each code costs about 2.5 s, most of it the operating point, so not all 128 are run.
 COARSE = range(0, 128, 8)
-SPAN = 7
+SPAN = 2
 
 
 def responses(setup, codes, name):
@@ -31,9 +33,15 @@ def responses(setup, codes, name):
 def figures():
     setup = corner()
     fits = responses(setup, list(COARSE), "coarse")
-    centre, _ = best_code({code: fit.f0 for code, fit in fits.items()}, TARGET_HZ)
-    fine = [code for code in range(centre - SPAN, centre + SPAN + 1) if 0 <= code < 128 and code not in fits]
-    fits.update(responses(setup, fine, "fine"))
+    f0 = np.array([fits[code].f0 for code in COARSE])
+    if np.all(np.diff(f0) > 0):
+        centre, span = round(float(np.interp(TARGET_HZ, f0, COARSE))), SPAN
+    else:
+        # not monotonic over the coarse codes: every code around the nearest one
+        centre, span = best_code(dict(zip(COARSE, f0)), TARGET_HZ)[0], COARSE.step - 1
+    fine = [code for code in range(centre - span, centre + span + 1) if 0 <= code < 128 and code not in fits]
+    if fine:
+        fits.update(responses(setup, fine, "fine"))
     code, f0 = best_code({code: fit.f0 for code, fit in fits.items()}, TARGET_HZ)
     yield "loop_code", code
     yield "f0_khz", f0 / 1e3

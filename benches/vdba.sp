@@ -22,6 +22,10 @@ xvdba2 vdd 0 p2 vref z2 w2 ib2 nbias en vcas well kbq_vdba2
 * w2 drives the n gates of both VDBAs (105 fF measured) and its wire, with margin
 cw2 w2 0 155f
 
+* With the default Newton limits every point of the z sweeps below goes through gmin
+* stepping at ff, res and cap high, -20 C, five times slower and to the same solution.
+.option itl1=500 itl2=500
+
 .control
 set num_threads=1
 op

@@ -19,6 +19,10 @@ xdut vdd 0 p vref z w ib1 nbias en well kbq_vdba1
 * VDBA2's p gates (29 fF measured) and the wire, with margin
 cw w 0 80f
 
+* With the default Newton limits every point of the z sweeps below goes through gmin
+* stepping at ff, res and cap high, -20 C, five times slower and to the same solution.
+.option itl1=500 itl2=500
+
 .control
 set num_threads=1
 op

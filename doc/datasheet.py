@@ -348,7 +348,9 @@ wake-up receiver, on SKY130 at 1.8 V. Two voltage differencing buffered amplifie
 a PMOS-input differential flipped voltage follower transconductor with an NMOS source follower,
 form the two-VDBA biquad in its bandpass connection with two grounded MIM capacitors and one
 grounded poly resistor. A constant-gm bias makes the transconductances follow 1/R, and a 4-bit
-current DAC trims the remaining RC spread.
+current DAC trims the remaining RC spread; a 7-bit loop code on the same DAC is there for an
+on-chip tuning loop. vref comes from the bias rather than from vdd, and the input quads sit
+in an n-well fed from vdd through an RC filter.
 
 ::
 
@@ -357,7 +359,7 @@ current DAC trims the remaining RC spread.
                              C1                     +------+ +-----+
     vref --p [VDBA1] z1 -----+                      | bias |-| DAC |-- ib1 -> VDBA1
          +--n        w1 --+                         +------+ +-----+-- ib2 -> VDBA2
-         |                |                          vref vrz nbias
+         |                |                     vref vrz nbias vcas well
          |       +--------+
          |       +--p [VDBA2] z2 ---+---- C2 -- vss
          +-------+--n        w2     +---- R --- vrz
@@ -389,7 +391,7 @@ loop_select     CMOS input, static  0: the DAC takes code0 to code3; 1: loop0 to
 loop0 to loop6  CMOS input, static  the tuning loop's code, 12 + L/4 LSB
 inp             input               bandpass input through the mixer's 5 kOhm half
 inn             input               the mixer's other half, left open
-out             output              near 0.12 vdd, drives 1 pF
+out             output              near vref (0.20 to 0.25 V), drives 1 pF
 ==============  ==================  =======================================================
 
 Electrical characteristics
@@ -401,8 +403,8 @@ The passband gain is that from the differential input, of which the bandpass con
 the inp half. The input-referred noise is the output noise over that gain. The offset is from
 30 fixed-seed mismatch samples at tt. The model's THD comes from cubic fits of each block's DC
 transfer at the filter's own operating point; its second harmonic is that of VDBA2 carrying
-R's DC current (see the design notes). PSRR is not a row of the specification and is stated
-as measured.
+R's DC current (see the design notes). PSRR is the project's own row (at least 30 dB at every
+corner), not one of the specification's.
 
 Curves
 ------

@@ -13,7 +13,7 @@ depends on ratios. A 4-bit code trims the remaining RC spread through a current 
                            C1                     +------+ +-----+
   vref --p [VDBA1] z1 -----+                      | bias |-| DAC |-- ib1 -> VDBA1
        +--n        w1 --+                         +------+ +-----+-- ib2 -> VDBA2
-       |                |                          vref vrz nbias
+       |                |                     vref vrz nbias vcas well
        |       +--------+
        |       +--p [VDBA2] z2 ---+---- C2 -- vss
        +-------+--n        w2     +---- R --- vrz
@@ -149,7 +149,7 @@ from the GDS (`layout/picture.py`).
 | loop0 to loop6 | CMOS input, static | the tuning loop's code L, 12 + L/4 LSB: loop2 to loop5 switch the sources of code0 to code3, loop0 and loop1 a quarter and a half LSB, loop6 16 LSB |
 | inp | input | bandpass input, lifts C1 through the mixer's 5 kOhm half |
 | inn | input | the mixer's other half, left open |
-| out | output | bandpass output near vref (0.12 vdd), drives 1 pF |
+| out | output | bandpass output near vref (0.20 to 0.25 V, from the bias), drives 1 pF |
 
 ## Blocks
 
