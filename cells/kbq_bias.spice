@@ -94,9 +94,9 @@ cw_start start vss 2f
 cw_startsource startsource vss 2f
 
 * VREF LEVEL
-* Ten pbias units through Rref: 0.22 V at tt from the bias, so that vref does not follow
-* vdd. Ten rather than five units halve Rref, which keeps the time constants near 1 us,
-* and average the units' mismatch.
+* Twelve pbias units through Rref (180 kOhm): 0.22 V at tt from the bias, so that vref does
+* not follow vdd. Twelve rather than five units shorten Rref, which keeps vref within 1 % of
+* its level 11 to 18 us after the core starts, and average the units' mismatch.
 xref_source1 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xref_source2 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xref_source3 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -155,7 +155,7 @@ cw_replicasource replicasource vss 2f
 * that carries no DC current, so that the quads' body effect does not pass the supply on.
 xwell_filter vdd well vss sky130_fd_pr__res_high_po w=0.35 l=200
 xwell_cap well vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* The clamp conducts only when a fast supply edge leaves well more than a Vt below vdd, so
-* the p+ sources at vdd inside the well are never forward biased by more than about 0.6 V.
+* The clamp conducts when a fast supply edge leaves well more than a Vt below vdd. At ss,
+* -20 C its Vt is about 0.9 V, and there the well's own p+ junctions take the step first.
 xwell_clamp well well vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends kbq_bias

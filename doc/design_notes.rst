@@ -262,7 +262,10 @@ After the change the qspread bench gives f0 from 929 to 1116 kHz, a sigma of 42.
 drawn and was not changed, gives 31.6 kHz (3.1 %) in the sum by itself, and the VDBA2 quad
 another 37.4 kHz. Meeting 3 % needs VDBA1's sinks, mirror and quad redrawn at larger area, and
 a VDBA2 quad whose DFVF loop stays stable at twice the area. The row f0_mismatch stands on the
-pending list until then.
+pending list until then. With the final cells, whose vref comes from the bias (see "Supply
+rejection"), the sign-off run gives 5.10 %; the cause of the rise from 4.20 % was not isolated.
+The loop's code, whose steps are a quarter of the pins' LSB, still trims every one of 30 samples
+at both ends of the range into 990 to 1010 kHz (signoff/yield.toml).
 
 The figures before the change come from ``signoff sim signoff/karbiquad.toml vdba trim --corner
 tt,ss_cold -j 2`` on commit ea44809 and those after from ``signoff sim signoff/karbiquad.toml

@@ -216,14 +216,15 @@ quiet n-well (R28 to R31).
        tt) against the 8 mV row: the units against the pbias diode give 2.7 % and the core
        1.6 % of vref.
      - serious
-     - twelve units and the bias core at twice its units (ten pbias diodes), 6.9 mV
+     - twelve units and the bias core at twice its units (ten pbias diodes): 7.59 mV in the
+       sign-off run
      - offset (out_level row, 30 samples)
    * - R26
      - With en low the reference units leak into the held bypass: vref reaches 1.47 V after a
        10 s sleep at tt, and out is within 8 mV only 20.7 us after en rises.
      - moderate
-     - Rref stays connected with en low, so vref sleeps at vss; it recharges within 12 to 18 us
-       of en at the three corners (1 %)
+     - Rref stays connected with en low, so vref sleeps at vss; it is within 1 % 11.6 to
+       17.5 us after en rises at the three corners
      - startup (vref_enable_us, printed)
    * - R27
      - vref from the bias is highest hot: 0.263 V at ss, 1.62 V, 85 C, and 0.29 V with three

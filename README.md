@@ -5,7 +5,10 @@ duty-cycled wake-up receiver, on SKY130 at 1.8 V. Two voltage differencing buffe
 (VDBAs) form the two-VDBA universal biquad in its bandpass connection. Each VDBA is a PMOS-input
 differential flipped voltage follower (DFVF) transconductor in moderate inversion followed by
 an NMOS source follower. A constant-gm bias makes gm follow 1/R, so f0 follows 1/(RC) and Q
-depends on ratios. A 4-bit code trims the remaining RC spread through a current DAC.
+depends on ratios. A 4-bit code trims the remaining RC spread through a current DAC, which also
+takes a 7-bit code of finer steps and wider range for an on-chip tuning loop. vref comes from
+the bias rather than from vdd, and the input quads sit in an n-well of their own that is
+filtered from vdd, so that the supply reaches the output 47 dB below the signal at f0.
 
 ```
              inp --5k-- C1 bottom plate               en   code[3:0]
@@ -24,58 +27,66 @@ depends on ratios. A 4-bit code trims the remaining RC spread through a current 
 
 ## Results
 
-The figures are from the CI script run on a fresh clone of commit 2248a16 with an empty HOME on
-2026-12-25 (`bash .ci/run`, which runs `signoff run` on `signoff/karbiquad.toml` and
-`signoff/kbq_vdba1.toml`; 4 min 14 s for the whole script on 8 cores). Both end in
-SIGNOFF PASS, and `signoff/pending` is empty. kbq_vdba1 is drawn, and every bench of the
-filter simulates its netlist extracted in that run, with the other blocks from their
-schematics; the source column calls this "VDBA1 extracted". Corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
-Worst is over the three corners. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives
-minimum, typical and maximum of every figure with its curves.
+The figures are from the CI script run on a fresh clone of commit CICOMMIT with an empty HOME on
+2026-12-25 (`bash .ci/run`, which runs `signoff run` on `signoff/karbiquad.toml`,
+`signoff/kbq_vdba1.toml` and `signoff/yield.toml`; CITIME for the whole script on 8 cores).
+kbq_vdba1 and yield end in SIGNOFF PASS and karbiquad in SIGNOFF OPEN: the tuning loop's rows
+and parts are not built yet, and the spread of f0 over mismatch is above its 3 % target (both
+on `signoff/pending`). kbq_vdba1 is drawn, and every bench of the filter simulates its netlist
+extracted in that run, with the other blocks from their schematics; the source column calls
+this "VDBA1 extracted". Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap
+high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Worst is over the three corners.
 
-| figure | specification | tt | worst | source |
+| figure | limit | tt | worst | source |
 |---|---|---|---|---|
-| f0 at the best code | 960 to 1040 kHz | 1016.6 kHz (code 8) | 976.4 kHz (ff_hot, code 3) | VDBA1 extracted |
-| Q at the trimmed code | 1.7 to 2.3 | 2.00 | 1.90 (ff_hot), 2.08 (ss_cold) | VDBA1 extracted |
-| supply current, trimmed | at most 30 uA (15 stretch) | 11.67 uA | | VDBA1 extracted |
-| output noise, 0.5 to 2 MHz | at most 250 uVrms | 169.3 uVrms | 187.0 uVrms (ff_hot) | VDBA1 extracted |
-| THD, 30 mVpp differential at f0 | at most -35 dBc | -55.1 dBc | -53.6 dBc (ff_hot) | VDBA1 extracted |
-| output offset sigma, 30 samples | at most 8 mV | 4.52 mV | | VDBA1 extracted |
-| bias settling after a 10 us supply ramp | at most 20 us | 0 us (settled during the ramp) | 0.05 us (ss_cold) | VDBA1 extracted |
-| bias settling after en rises | at most 20 us | 1.92 us | 2.11 us (ss_cold) | VDBA1 extracted |
+| f0 at the best code | 960 to 1040 kHz | 1010.4 kHz (code 8) | 998.1 kHz (ss_cold, code 12), 1020.0 kHz (ff_hot, code 4) | VDBA1 extracted |
+| Q at the trimmed code | 1.7 to 2.3 | 2.00 | 1.94 (ff_hot), 2.07 (ss_cold) | VDBA1 extracted |
+| supply current, trimmed | at most 30 uA (15 stretch) | 13.50 uA | | VDBA1 extracted |
+| output noise, 0.5 to 2 MHz | at most 250 uVrms | 153.3 uVrms | 170.6 uVrms (ff_hot) | VDBA1 extracted |
+| THD, 30 mVpp differential at f0 | at most -35 dBc | -56.7 dBc | -55.0 dBc (ss_cold) | VDBA1 extracted |
+| output offset sigma, 30 samples | at most 8 mV | 4.53 mV | | VDBA1 extracted |
+| output level sigma, 30 samples (own row) | at most 8 mV | 7.59 mV | | VDBA1 extracted |
+| bias settling after a 10 us supply ramp | at most 20 us | 0.45 us | 2.45 us (ss_cold) | VDBA1 extracted |
+| bias settling after en rises | at most 20 us | 3.22 us | 4.42 us (ss_cold) | VDBA1 extracted |
 | bias settling after a 10 ms ramp, en tied to vdd (own row) | at most 20 us | 0 us | 0 us | VDBA1 extracted |
-| bias settling after a 200 us dip to 0.4 V (own row) | at most 20 us | 1.60 us | 2.13 us (ss_cold) | VDBA1 extracted |
-| Q at code 8, 30 mismatch samples (own row) | every sample 1.7 to 2.3 | 1.87 to 2.19 | | VDBA1 extracted |
-| VDBA gm peaking | at most 1.0 dB | 0.002 dB | 0.002 dB | VDBA1 extracted |
+| bias settling after a 200 us dip to 0.4 V (own row) | at most 20 us | 2.56 us | 3.49 us (ss_cold) | VDBA1 extracted |
+| Q at code 8, 30 mismatch samples (own row) | every sample 1.7 to 2.3 | 1.86 to 2.20 | | VDBA1 extracted |
+| f0 at code 8, 30 mismatch samples, sigma over mean (own row, pending) | at most 3 % (target) | 5.10 % | | VDBA1 extracted |
+| f0 at the best loop code, 30 mismatch samples at ff, 1.98 V, 85 C, res and cap high and at ss, 1.62 V, -20 C, res and cap low (own row, `signoff/yield.toml`) | every sample 960 to 1040 kHz | | 990.5 to 1009.8 kHz | VDBA1 extracted |
+| supply rejection at f0, input-referred (own row) | at least 30 dB | 49.4 dB | 47.6 dB (ff_hot) | VDBA1 extracted |
+| supply to out at 100 kHz (printed) | target below -35 dB | -38.9 dB | -38.7 dB (ff_hot) | VDBA1 extracted |
+| VDBA gm peaking | at most 1.0 dB | 0.005 dB | 0.006 dB (ss_cold) | VDBA1 extracted |
 | VDBA1 gm peaking, cell alone | at most 1.0 dB | 0.002 dB | 0.002 dB (also at ff, res and cap high, -20 C) | extracted |
-| rejection of 0.125 and 8 MHz tones | at least 18 dB (tt), 14 dB | 24.3 dB | 20.9 dB (ss_cold) | VDBA1 extracted |
-| tuning span at tt, codes 0 and 15 | 750 and 1350 kHz (stretch) | 609 and 1354 kHz | | VDBA1 extracted |
-| DC supply current with en low (own row) | at most 10 nA | 0.24 nA | 0.60 nA (ff_hot) | VDBA1 extracted |
+| rejection of 0.125 and 8 MHz tones | at least 18 dB (tt), 14 dB | 23.2 dB | 17.9 dB (ss_cold) | VDBA1 extracted |
+| tuning span at tt, codes 0 and 15 | 750 and 1350 kHz (stretch) | 600 and 1351 kHz | | VDBA1 extracted |
+| DC supply current with en low (own row) | at most 10 nA | 0.36 nA | 0.86 nA (ff_hot) | VDBA1 extracted |
 | kbq_vdba1 DRC (KLayout and Magic), LVS | zero errors, match | pass | | layout |
 | kbq_vdba1 area (reported, not bound) | | 638.8 um2 (18.2 x 35.1 um) | | layout |
-| model against transistors, f0 over the 16 codes | within 3 % | 0.54 % | 0.67 % (ss_cold) | model |
-| model against transistors, Q and gain (printed) | | 0.80 %, 0.03 dB | 0.87 %, 0.03 dB | model |
-| PSRR at f0 (printed, not specified) | | 17.7 dB | 17.5 dB (ss_cold) | VDBA1 extracted |
+| model against transistors, f0 over the 16 codes | within 3 % | 0.67 % | 0.72 % (ss_cold) | model |
+| model against transistors, Q and gain (printed) | | 0.66 %, 0.03 dB | 0.66 %, 0.04 dB | model |
 
-The supply current at tt is 11.67 uA against the plan's budget of 13.75 uA. The passband gain
-from the differential input is -9.8 dB at tt, because the filter answers to the inp half only.
-The VDBA bench gives gm1 = 29.5 uS, gm2 = 11.9 uS, a follower gain of 0.822 and lags at 1 MHz
-of 3.5 and 4.1 degrees at tt. The drawn VDBA1 lags 0.5 degree more than its schematic, which
-raised Q at tt from 1.97 to 2.00. Over the 30 mismatch samples f0 at code 8 spreads from 899 to
-1114 kHz (sigma 60 kHz, 6 %), which the trim code takes up; Q spreads from 1.87 to 2.19.
+The passband gain from the differential input is -9.8 dB at tt, because the filter answers to
+the inp half only. The VDBA bench gives gm1 = 29.5 uS, gm2 = 11.9 uS, follower gains of 0.823
+and 0.819 and lags at 1 MHz of 3.1 and 4.2 degrees at tt. Over the 30 mismatch samples at tt
+f0 at code 8 spreads with a sigma of 5.1 %, which the trim code takes up; the loop's code,
+whose steps are a quarter of the pins' LSB, trims every sample of both range-end crossings to
+within 1 % of 1.0 MHz.
+
+The supply current at tt is 13.50 uA against 11.67 uA before the supply rejection and
+mismatch repairs: the reference takes 1.2 uA, the cascode level 0.1 uA and the bias core,
+at twice its units for the f0 spread, 0.5 uA more. The design notes give the path shares of
+the supply's signal at out before and after, and each attempt on the way.
 
 The model (`karbiquad/model.py`) predicts the filter from its blocks: the model bench
 (`benches/model.py`) holds the blocks at the whole filter's operating point and reads each
 VDBA's transconductances and lags, the z and w admittances, the followers, R with the vrz
 node, the capacitors, every block's noise where it acts and cubic fits of their DC transfers,
-for all 16 codes. At the trimmed code it gives 171.6, 154.9 and 188.5 uVrms of output noise
-(tt, ss_cold, ff_hot) beside the trim bench's 169.3, 153.0 and 187.0, THD of -54.5, -54.8 and
--51.9 dBc beside -55.1, -54.1 and -53.6, and 1 dB compression at 337, 279 and 422 mVpp.
+for all 16 codes. At the trimmed code it gives 153.7, 138.5 and 171.0 uVrms of output noise
+(tt, ss_cold, ff_hot) beside the trim bench's 153.3, 138.1 and 170.6, THD of -58.3, -58.0 and
+-58.0 dBc beside -56.7, -55.0 and -57.8, and 1 dB compression at 331, 277 and 403 mVpp.
 
 The crossings of the supply and temperature ranges with the process and passive corners are
-run outside CI by `make crossings`, and doc/crossings.rst records them. In its run of 2026-12-25,
-with VDBA1 extracted, every binding row holds at all seven crossings. `make records` runs the
+run outside CI by `make crossings`, and doc/crossings.rst records them. `make records` runs the
 model bench at the same crossings for the datasheet's tuning record.
 
 ## Getting started
@@ -104,37 +115,41 @@ make datasheet RUN='...' RECORDS_RUN='...'  # doc/datasheet.rst and its plots, n
 
 `doc/datasheet.py` writes the datasheet and its plots from those runs; it types in no figure.
 The datasheet in the repository was written from the CI run above and from `make records` of
-2026-12-25.
+2026-12-25 on the same commit.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges the benches against the specification's
-limits at every corner. There are two configurations. `signoff/karbiquad.toml` (kind models)
-runs every bench of the filter, and `signoff/kbq_vdba1.toml` (kind analog) signs off the drawn
-cell alone with DRC, LVS, extraction, its stability row and a planted layout fault. `make
-signoff` draws the layout and runs the first, and CI runs both. The first holds two planted
-circuit faults (`tests/faults/`): a start-up device gated from the wrong net, which the
-start-up row catches, and a VDBA2 bias diode drawn as one unit instead of two, which moves the
-model's gm2, f0 and Q and takes Q at the trimmed code out of its window. The second holds a
-layout fault that LVS catches. Only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-pending list (`signoff/pending`). The `*.limits.toml` files are locked copies and are never
-edited. While designing, one bench at one corner is run with
-`make sim BENCH=trim CORNER=ss_cold`.
+limits at every corner. There are three configurations. `signoff/karbiquad.toml` (kind models)
+runs every bench of the filter, `signoff/kbq_vdba1.toml` (kind analog) signs off the drawn cell
+alone with DRC, LVS, extraction, its stability row and a planted layout fault, and
+`signoff/yield.toml` (kind models, no locked row) trims 30 mismatch samples on the loop's code
+at the two ends of the range. `make signoff` draws the layout and runs the first, and CI runs
+all three. The first holds two planted circuit faults (`tests/faults/`): a start-up device gated
+from the wrong net, which the start-up row catches, and a VDBA2 bias diode drawn as one unit
+instead of two, which moves the model's gm2, f0 and Q and takes Q at the trimmed code out of its
+window. The second holds a layout fault that LVS catches. Only a last line of `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list
+(`signoff/pending`). The `*.limits.toml` files are locked copies and are never edited. While
+designing, one bench at one corner is run with `make sim BENCH=trim CORNER=ss_cold`. Two benches
+hold no row and run only that way: `paths` (the share of each path in the supply's signal at
+out) and `dac` (ib1 and ib2 of the 16 pin codes and the 128 loop codes).
 
 ## Layout of kbq_vdba1
 
 kbq_vdba1 is drawn by `layout/kbq_vdba1.py` with klayout.db (`make layout`, which writes
 `build/gds/kbq_vdba1.gds`). The sixteen input and output pfets of its two DFVF cells form one
 common-centroid array in one n-well, with dummies at the row ends and a dummy at the centre,
-so that the p-gated and n-gated groups share a centroid. The ib diodes are interdigitated with
-the DFVF sinks, the self-cascode mirror pairs sit side by side between dummies, and the fifteen
-follower sinks form one array of two rows. Tap rings surround the n-well and the NMOS rows.
-The DFVF control and mirror nodes run on short met3 trunks over the array, because their
-capacitance adds lag at 1 MHz. The cell is 18.2 x 35.1 um (638.8 um2, from the sign-off run
-above). Its extraction (`signoff extract signoff/kbq_vdba1.toml kbq_vdba1`, 2026-12-25) puts about
-7 fF on each control node and 12 fF on the mirror node. `make picture` draws the figure below
-from the GDS (`layout/picture.py`).
+so that the p-gated and n-gated groups share a centroid. The n-well's taps and the dummies are
+on the port `well`, which the bias feeds from vdd through an RC filter; the follower drain, the
+supply switches and the enable pfet reach vdd on their own metal. The ib diodes are
+interdigitated with the DFVF sinks, the self-cascode mirror pairs sit side by side between
+dummies, and the fifteen follower sinks form one array of two rows. Tap rings surround the
+n-well and the NMOS rows. The DFVF control and mirror nodes run on short met3 trunks over the
+array, because their capacitance adds lag at 1 MHz. The cell is 18.2 x 35.1 um (638.8 um2, from
+the sign-off run above). Its extraction (`signoff extract signoff/kbq_vdba1.toml kbq_vdba1`,
+2026-12-25) puts 7.2 fF on each control node and 11.9 fF on the mirror node. `make picture`
+draws the figure below from the GDS (`layout/picture.py`).
 
 ![kbq_vdba1 layout](doc/kbq_vdba1_layout.png)
 
@@ -155,22 +170,23 @@ from the GDS (`layout/picture.py`).
 
 | cell | contents | ports | current at tt |
 |---|---|---|---|
-| kbq_bias | constant-gm beta multiplier (K = 8, Rb of 174 kOhm), dynamic start-up, en gating, vref divider, vrz replica stack | vdd vss en pbias nbias vref vrz | 2.1 uA |
+| kbq_bias | constant-gm beta multiplier (K = 8, ten units a side, Rb of 87 kOhm), dynamic start-up, en gating, vref from twelve pbias units in two RC stages, RC filter on nbias, cascode level, RC-filtered n-well supply, vrz replica stack | vdd vss en pbias nbias vref vrz vcas well | 3.9 uA |
 | kbq_dac | base of 12 LSB plus binary 1-2-4-8 sources of pbias units, loop only sources of a quarter, a half and 16 LSB, a static CMOS select between the pins and the loop, outputs ib1 and ib2 near 5:2 | vdd vss pbias code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 ib1 ib2 | in the VDBAs |
-| kbq_vdba1 | two PMOS-input DFVF cells, self-cascode NMOS mirror, NMOS follower, enable switches; drawn | vdd vss p n z w ib nbias en | 5.1 uA |
-| kbq_vdba2 | the same circuit at 2/5 of the transconductor current | vdd vss p n z w ib nbias en | 2.9 uA |
-| kbq_outbuf | NMOS follower, a copy of the VDBA follower, driving 1 pF | vdd vss in out nbias | 1.45 uA |
+| kbq_vdba1 | two PMOS-input DFVF cells, self-cascode NMOS mirror, NMOS follower, enable switches, quad in its own n-well; drawn | vdd vss p n z w ib nbias en well | 5.1 uA |
+| kbq_vdba2 | the same circuit at 2/5 of the transconductor current, larger bias devices, a cascode on the follower drain | vdd vss p n z w ib nbias en cascode well | 2.9 uA |
+| kbq_outbuf | NMOS follower, a copy of the VDBA2 follower with its cascode, driving 1 pF | vdd vss in out nbias cascode | 1.45 uA |
 
 The top level `cells/karbiquad.spice` holds the blocks, C1 (1.46 pF) and C2 (3.65 pF) as MIM
 capacitors and R (224 kOhm, res_high_po). The block currents are those of the block benches run
-while the blocks were brought up.
+while the blocks were brought up, except kbq_bias's, which adds to its bring-up figure of
+2.1 uA the 1.83 uA by which the whole filter's current at tt rose with the repairs.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block and the top level `karbiquad.spice`; `kbq_dac.spice` is written by `cells/kbq_dac.py` |
-| benches/ | ngspice decks, their post scripts and the trim and model command benches; `core.spice` holds the design core level that decks and scripts read, `blocks.spice` the blocks of the model bench, `loop.spice` the loop pins' drivers (low unless a bench sets them) |
+| benches/ | ngspice decks, their post scripts and the trim, loop trim, paths and model command benches; `core.spice` holds the design core level that decks and scripts read, `blocks.spice` the blocks of the model bench, `loop.spice` the loop pins' drivers (low unless a bench sets them) |
 | layout/ | the klayout.db script of kbq_vdba1 and the script that draws its picture |
 | karbiquad/ | Python: raw-file reader, f0 and Q fit, tone amplitudes, THD, integrated noise, picks, and the filter model (`model.py`) |
 | tests/ | pytest, with own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
