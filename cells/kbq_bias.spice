@@ -96,7 +96,7 @@ cw_startsource startsource vss 2f
 * VREF LEVEL
 * Twelve pbias units through Rref (180 kOhm): 0.22 V at tt from the bias, so that vref does
 * not follow vdd. Twelve rather than five units shorten Rref, which keeps vref within 1 % of
-* its level 11 to 18 us after the core starts, and average the units' mismatch.
+* its level 11 to 18 us after a 10 us supply ramp, and average the units' mismatch.
 xref_source1 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xref_source2 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xref_source3 reflevel pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
