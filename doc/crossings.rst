@@ -46,30 +46,38 @@ crossing has finished and every log has been printed. The trim line in a log is 
 Run
 ---
 
-The record below is from ``make crossings`` on 2026-12-25, from commit 28b89e6, with kbq_vdba1
-simulated from its extracted layout and every other block from its schematic. The 28 bench
-runs took 6 min 9 s of wall time on 8 cores (19 min 22 s of CPU time). Every bench ran at every
-crossing, no simulation failed and the target exited 0.
+The record below is from the benches of ``make crossings`` with the model bench added, run by
+hand on 2026-12-25 on commit aa756f8 (the cells of the supply rejection, mismatch and loop code
+repairs), with kbq_vdba1 simulated from its extracted layout and every other block from its
+schematic, four crossings at a time with two cores each::
+
+    signoff sim crossings/karbiquad.toml vdba offstate edges trim model -j 2 --corner NAME
+
+The seven crossings took 39 min of wall time on 8 cores. Every bench but the model ran at every
+crossing and no simulation failed. The model bench ran past its 20 minutes at ss_rc_low_cold,
+ff_rc_high_cold and ff_rc_high_hot, with eight ngspice runs sharing the cores, and gave no
+figure there; at the other four crossings it agrees with the transistors on f0 within 0.69 %.
 
 Trim
 ----
 
-================  ====  =========  =====  ========  ===========  ======  ===========  ============
-crossing          code  f0 (kHz)   Q      IDD (uA)  noise        THD     f0 code 0    f0 code 15
-                                                    (uVrms)      (dBc)   (kHz)        (kHz)
-================  ====  =========  =====  ========  ===========  ======  ===========  ============
-ss_cold_vdd_high  5     1006.8     1.961  10.80     152.6        -54.7   710.3        1558.9
-ss_hot            7     986.8      2.068  13.72     190.1        -50.0   639.7        1361.1
-ff_hot_vdd_low    10    985.9      2.054  12.46     188.6        -52.7   547.6        1195.0
-ss_rc_low_cold    2     986.5      1.921  11.32     156.5        -48.5   844.6        1849.8
-ss_rc_low_hot     2     974.9      1.972  14.43     193.6        -46.3   844.2        1771.5
-ff_rc_high_cold   13    991.1      2.048  9.40      150.6        -48.0   473.4        1066.6
-ff_rc_high_hot    14    996.5      2.063  12.40     183.5        -56.5   463.8        1032.4
-================  ====  =========  =====  ========  ===========  ======  ===========  ============
+================  ====  =========  =====  ========  ===========  ======  ======  ===========  ============
+crossing          code  f0 (kHz)   Q      IDD (uA)  noise        THD     PSRR    f0 code 0    f0 code 15
+                                                    (uVrms)      (dBc)   (dB)    (kHz)        (kHz)
+================  ====  =========  =====  ========  ===========  ======  ======  ===========  ============
+ss_cold_vdd_high  5     996.8      2.005  12.48     139.0        -55.3   47.2    700.7        1552.1
+ss_hot            7     986.4      1.972  16.16     166.7        -58.8   50.4    624.3        1374.5
+ff_hot_vdd_low    10    981.8      1.988  14.45     167.6        -57.2   53.2    533.7        1195.6
+ss_rc_low_cold    2     987.2      1.921  13.43     141.4        -54.0   41.5    842.5        1870.0
+ss_rc_low_hot     3     1032.2     1.915  17.69     170.6        -57.3   44.6    827.1        1796.2
+ff_rc_high_cold   14    1012.5     2.124  10.72     139.0        -51.9   51.0    459.2        1050.7
+ff_rc_high_hot    14    982.8      2.071  14.05     165.3        -56.0   50.8    452.0        1018.6
+================  ====  =========  =====  ========  ===========  ======  ======  ===========  ============
 
-Every crossing trims into the f0 window with Q inside 1.92 to 2.07. The trim range is used from
-code 2 to code 14. At ff_rc_high_hot one code is left above the best, and code 15 reaches
-1032.4 kHz, which is 7.5 % above the 960 kHz edge of the window.
+Every crossing trims into the f0 window with Q inside 1.92 to 2.12, and the supply rejection at
+f0 is 41.5 dB or more. The trim range is used from code 2 to code 14. At ss_rc_low_hot the best
+code leaves 1032.2 kHz, 0.8 % inside the window, because the pins' steps are largest at the low
+codes; the loop's code, in quarter steps, takes that up (signoff/yield.toml).
 
 VDBA
 ----
@@ -78,17 +86,17 @@ VDBA
 crossing          peaking, both    gm1 (uS)   gm2 (uS)   VDBA1 lag    VDBA2 lag
                   VDBAs (dB)                             (degrees)    (degrees)
 ================  ===============  =========  =========  ===========  ===========
-ss_cold_vdd_high  0.0015           34.30      13.55      3.13         3.70
-ss_hot            0.0021           30.11      12.12      3.97         4.57
-ff_hot_vdd_low    0.0021           26.00      10.73      4.14         4.76
-ss_rc_low_cold    0.0015           36.62      14.36      3.21         3.70
-ss_rc_low_hot     0.0017           35.22      14.04      3.63         4.14
-ff_rc_high_cold   0.0019           25.69      10.39      3.73         4.43
-ff_rc_high_hot    0.0021           24.91      10.26      3.90         4.61
+ss_cold_vdd_high  0.0045           34.36      13.54      2.90         4.01
+ss_hot            0.0053           30.03      12.20      3.04         4.18
+ff_hot_vdd_low    0.0056           25.95      10.73      3.28         4.48
+ss_rc_low_cold    0.0041           36.60      14.66      2.77         3.76
+ss_rc_low_hot     0.0044           35.12      14.17      2.73         3.73
+ff_rc_high_cold   0.0060           25.79      10.29      3.54         4.90
+ff_rc_high_hot    0.0061           24.90      10.09      3.45         4.79
 ================  ===============  =========  =========  ===========  ===========
 
-Neither VDBA peaks at any crossing. The lag of each VDBA spreads by about 1 degree over the
-crossings, which the plan allows, and Q follows it.
+Neither VDBA peaks at any crossing. The lag of each VDBA spreads by about 1.2 degrees over the
+crossings, and Q follows it.
 
 Off state
 ---------
@@ -97,13 +105,13 @@ Off state
 crossing          whole filter      VDBAs, inputs       row
                   (nA)              swept, worst (nA)
 ================  ================  ==================  =======
-ss_cold_vdd_high  0.106             0.256               met
-ss_hot            0.187             0.400               met
-ff_hot_vdd_low    0.238             0.512               met
-ss_rc_low_cold    0.081             0.193               met
-ss_rc_low_hot     0.187             0.400               met
-ff_rc_high_cold   0.108             0.257               met
-ff_rc_high_hot    0.269             0.595               met
+ss_cold_vdd_high  0.411             0.109               met
+ss_hot            0.587             0.197               met
+ff_hot_vdd_low    0.730             0.249               met
+ss_rc_low_cold    0.294             0.083               met
+ss_rc_low_hot     0.587             0.197               met
+ff_rc_high_cold   0.404             0.111               met
+ff_rc_high_hot    0.862             0.280               met
 ================  ================  ==================  =======
 
 Edges
@@ -113,16 +121,16 @@ Edges
 crossing          after ramp  after dip   started  core after    start-up pull
                   (us)        (us)                 start (mV)    after start (fA)
 ================  ==========  ==========  =======  ============  ==============
-ss_cold_vdd_high  0           1.63        both     81.5          0.38
-ss_hot            0           2.13        both     107.2         427
-ff_hot_vdd_low    0           2.12        both     96.3          1195
-ss_rc_low_cold    0           1.80        both     81.1          0.35
-ss_rc_low_hot     0           1.87        both     108.6         425
-ff_rc_high_cold   0           1.93        both     71.4          1.7
-ff_rc_high_hot    0           1.85        both     97.2          1272
+ss_cold_vdd_high  0           0.69        both     81.5          0.38
+ss_hot            0           3.38        both     107.2         427
+ff_hot_vdd_low    0           3.05        both     96.3          1195
+ss_rc_low_cold    0           3.33        both     81.1          0.35
+ss_rc_low_hot     0           3.20        both     108.6         425
+ff_rc_high_cold   0           1.18        both     71.4          1.7
+ff_rc_high_hot    0           0.90        both     97.2          1272
 ================  ==========  ==========  =======  ============  ==============
 
-The core starts during the 10 ms ramp and comes back within 2.2 us of the end of the dip at
+The core starts during the 10 ms ramp and comes back within 3.4 us of the end of the dip at
 every crossing. The current left in the start-up pull device rises to about 1.3 pA at 85 C on
 ff, which is leakage of the pull device and below 1e-5 of the core current.
 
@@ -134,14 +142,19 @@ Every row of the sign-off configuration whose bench ran was judged at every cros
 specification sets at typical only (supply current and the two tuning rows) are judged here too.
 
 - f0 at the best code, Q at the trimmed code, output noise, THD, supply current (30 uA), VDBA
-  stability, DC supply current with en low and both supply-edge rows are met at every crossing.
-- The stretch supply current row (15 uA) is met at every crossing, with 14.43 uA at
-  ss_rc_low_hot the highest.
+  stability, DC supply current with en low, both supply-edge rows and supply rejection are met
+  at every crossing. model_f0 is met at the four crossings where the model bench finished.
+- The stretch supply current row (15 uA) is missed at ss_hot (16.16 uA) and ss_rc_low_hot
+  (17.69 uA), where the bias runs its largest currents; it was met at every crossing before the
+  repairs added 1.8 uA at tt.
 - The stretch tuning rows, which the specification sets at typical, are missed where the RC
-  spread moves the span as expected. Code 0 stays above 750 kHz at ss_rc_low_cold (844.6 kHz)
-  and ss_rc_low_hot (844.2 kHz). Code 15 stays below 1350 kHz at ff_hot_vdd_low (1195.0 kHz),
-  ff_rc_high_cold (1066.6 kHz) and ff_rc_high_hot (1032.4 kHz). These do not count against the
+  spread moves the span as expected. Code 0 stays above 750 kHz at ss_rc_low_cold (842.5 kHz)
+  and ss_rc_low_hot (827.1 kHz). Code 15 stays below 1350 kHz at ff_hot_vdd_low (1195.6 kHz),
+  ff_rc_high_cold (1050.7 kHz) and ff_rc_high_hot (1018.6 kHz). These do not count against the
   crossings.
+
+The record of the run before the repairs (commit 28b89e6, the same benches without the model)
+is in the repository's history.
 
 Schematic run before the layout
 -------------------------------

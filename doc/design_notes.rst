@@ -368,3 +368,21 @@ own p+ junctions take the step (``signoff sim signoff/karbiquad.toml edges --cor
 --at tedge=100n``), and 0.78 V with the bench's 1 us edges. The core restarts within 5 us in both
 cases. ngspice has no model for the substrate current of those junctions, so it was not
 simulated.
+
+Slow z sweeps at ff, res and cap high, -20 C
+--------------------------------------------
+
+After the repairs the vdba1 bench took 525 s at ff_rc_high_cold, against under a minute at the
+other corners (``signoff run signoff/kbq_vdba1.toml``, 2026-12-25). Every point of its z sweep
+went through dynamic gmin stepping: Newton did not converge within the default iteration limits
+from the previous point. With ``.option itl1=500 itl2=500`` no point needs gmin stepping, the
+bench takes 143 s there and its figures are unchanged (peaking 0.0020563 dB at ss_cold either
+way). The option sits in the two decks that sweep z, vdba.sp and vdba1.sp. Set for the whole
+configuration it made the offstate bench slower instead, since its DC sweep with en low has
+points that do not converge either way and each now spends 500 iterations first, so it is not
+set there.
+
+The model bench also takes 7 to 10 minutes a corner since kbq_dac gained its loop bits (7 min
+17 s at tt alone, ``signoff sim signoff/karbiquad.toml model --corner tt -j 1`` on commit
+50e340b), about twice the DAC's devices in every one of its analyses. It stays inside its 20
+minutes in the sign-off run, where the three corners run side by side.

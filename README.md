@@ -27,9 +27,9 @@ filtered from vdd, so that the supply reaches the output 47 dB below the signal 
 
 ## Results
 
-The figures are from the CI script run on a fresh clone of commit CICOMMIT with an empty HOME on
+The figures are from the CI script run on a fresh clone of commit aa756f8 with an empty HOME on
 2026-12-25 (`bash .ci/run`, which runs `signoff run` on `signoff/karbiquad.toml`,
-`signoff/kbq_vdba1.toml` and `signoff/yield.toml`; CITIME for the whole script on 8 cores).
+`signoff/kbq_vdba1.toml` and `signoff/yield.toml`; 22 min 41 s for the whole script on 8 cores).
 kbq_vdba1 and yield end in SIGNOFF PASS and karbiquad in SIGNOFF OPEN: the tuning loop's rows
 and parts are not built yet, and the spread of f0 over mismatch is above its 3 % target (both
 on `signoff/pending`). kbq_vdba1 is drawn, and every bench of the filter simulates its netlist
