@@ -348,8 +348,33 @@ The attempts, each measured with the paths and trim benches at the three corners
    fell to -58 and -68 dB.
 
 With all of it the sign-off run gives 49.4, 51.8 and 47.6 dB of rejection at tt, ss_cold and
-ff_hot, and -38.9, -39.0 and -38.7 dB of supply to out at 100 kHz (``signoff run
-signoff/karbiquad.toml`` on the final cells, 2026-12-25). The supply current at tt rose from
+ff_hot, and -38.9, -39.0 and -38.7 dB of supply to out at 100 kHz (CI run of commit aa756f8,
+2026-12-25). The paths bench on the same cells (``signoff sim signoff/karbiquad.toml paths
+--corner tt,ss_cold``, 2026-12-25) splits it as follows, beside the shares before the repairs:
+
+===============================  ==========  ==========  ==========  ==========
+path (dB at f0)                  tt before   tt after    ss_cold     ss_cold
+                                                         before      after
+===============================  ==========  ==========  ==========  ==========
+vref                             -33.0       -46.7       -33.7       -48.5
+vrz                              -64.5       -46.8       -64.1       -48.2
+nbias into the sinks             -32.3       -51.0       -31.5       -51.2
+VDBA1 quad n-well                -42.5       -57.9       -41.1       -57.9
+VDBA2 quad n-well                -51.3       -68.3       -49.9       -68.2
+VDBA1 follower drain             -46.6       -46.5                   -46.7
+VDBA2 follower drain             -38.1       -76.5                   -77.4
+output driver drain              -44.9       -83.2                   -84.6
+flipped devices' supply          -57.8       -57.3       -57.4       -56.6
+whole                            -27.5       -59.2       -27.0       -61.3
+===============================  ==========  ==========  ==========  ==========
+
+Before the repairs the run at ss_cold printed the two VDBA followers together (-38.3 dB). After
+them the whole lies 12 dB below its largest shares: vref, vrz and the VDBA1 follower, about
+-47 dB each, partly cancel. Their sum without regard to phase would give about 31 dB of
+rejection. The cancellation holds at the seven crossings (41.5 to 53.2 dB, doc/crossings.rst)
+and over mismatch: the 30 samples of the CI run's qspread bench, each run again by hand with
+the supply's AC at code 8, give 41.5 to 56.8 dB (median 48.0 dB) at tt. These hand runs are
+scratch copies of the sample decks under build/, not a bench. The supply current at tt rose from
 11.68 to 13.50 uA: 1.2 uA in the reference, 0.1 uA in the cascode level and 0.5 uA more in the
 core, which has twice its units for the f0 spread above.
 

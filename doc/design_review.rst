@@ -261,7 +261,8 @@ quiet n-well (R28 to R31).
      - the path bench was run on the extracted VDBA1 after the change at the three corners; its
        shares add up to the whole within 1 %. On the schematic it gives 28.9 dB before the
        well change (tt), close to the extraction, so the reviewer's 50 dB came from another
-       set-up.
+       set-up. After the change the whole (-59 dB at tt) lies 12 dB below its largest shares,
+       which partly cancel; the crossings and 30 mismatch samples at tt give 41.5 dB or more.
      - trim (psrr row at every corner, extracted VDBA1); paths bench
    * - R31
      - The start-up rows judge the core current only, and the new cascode level (1 pF charged

@@ -75,7 +75,9 @@ within 1 % of 1.0 MHz.
 The supply current at tt is 13.50 uA against 11.67 uA before the supply rejection and
 mismatch repairs: the reference takes 1.2 uA, the cascode level 0.1 uA and the bias core,
 at twice its units for the f0 spread, 0.5 uA more. The design notes give the path shares of
-the supply's signal at out before and after, and each attempt on the way.
+the supply's signal at out before and after, and each attempt on the way. The rejection rests
+partly on cancellation between the vref, vrz and VDBA1 follower paths, each near -47 dB at f0;
+the seven crossings and 30 mismatch samples at tt (run by hand) keep it at 41.5 dB or more.
 
 The model (`karbiquad/model.py`) predicts the filter from its blocks: the model bench
 (`benches/model.py`) holds the blocks at the whole filter's operating point and reads each
