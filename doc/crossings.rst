@@ -55,8 +55,12 @@ schematic, four crossings at a time with two cores each::
 
 The seven crossings took 39 min of wall time on 8 cores. Every bench but the model ran at every
 crossing and no simulation failed. The model bench ran past its 20 minutes at ss_rc_low_cold,
-ff_rc_high_cold and ff_rc_high_hot, with eight ngspice runs sharing the cores, and gave no
-figure there; at the other four crossings it agrees with the transistors on f0 within 0.69 %.
+ff_rc_high_cold and ff_rc_high_hot, with eight ngspice runs sharing the cores. Run again alone
+(``signoff sim crossings/karbiquad.toml model -j 1 --corner NAME``, three at a time), it
+finished at ss_rc_low_cold (0.72 %) and ff_rc_high_hot (0.58 %), and ran past 20 minutes again
+at ff_rc_high_cold, where the z sweeps of the vdba benches also needed far more Newton
+iterations (design notes, "Slow z sweeps"). At the six crossings where it finished, the model
+agrees with the transistors on f0 within 0.72 %. ff_rc_high_cold has no model figure.
 
 Trim
 ----
@@ -143,7 +147,7 @@ specification sets at typical only (supply current and the two tuning rows) are 
 
 - f0 at the best code, Q at the trimmed code, output noise, THD, supply current (30 uA), VDBA
   stability, DC supply current with en low, both supply-edge rows and supply rejection are met
-  at every crossing. model_f0 is met at the four crossings where the model bench finished.
+  at every crossing. model_f0 is met at the six crossings where the model bench finished.
 - The stretch supply current row (15 uA) is missed at ss_hot (16.16 uA) and ss_rc_low_hot
   (17.69 uA), where the bias runs its largest currents; it was met at every crossing before the
   repairs added 1.8 uA at tt.

@@ -410,4 +410,7 @@ set there.
 The model bench also takes 7 to 10 minutes a corner since kbq_dac gained its loop bits (7 min
 17 s at tt alone, ``signoff sim signoff/karbiquad.toml model --corner tt -j 1`` on commit
 50e340b), about twice the DAC's devices in every one of its analyses. It stays inside its 20
-minutes in the sign-off run, where the three corners run side by side.
+minutes in the sign-off run, where the three corners run side by side. At the crossing ff,
+res and cap high, 1.98 V, -20 C it did not finish within 20 minutes even alone (crossings run of
+2026-12-25), and the crossings record has no model figure there. Its block deck does not yet set
+the Newton limits that the z sweeps use.

@@ -116,8 +116,9 @@ make datasheet RUN='...' RECORDS_RUN='...'  # doc/datasheet.rst and its plots, n
 ```
 
 `doc/datasheet.py` writes the datasheet and its plots from those runs; it types in no figure.
-The datasheet in the repository was written from the CI run above and from `make records` of
-2026-12-25 on the same commit.
+The datasheet in the repository was written from the CI run above and from the model bench at
+the crossings of 2026-12-25 on the same commit (doc/crossings.rst), which did not finish at
+ff, res and cap high, -20 C.
 
 ## Sign-off
 
