@@ -11,9 +11,8 @@ import numpy as np
 from harness import (ROOT, BenchError, check_bias, corner, echoed, filter_deck, main,
                      run_ngspice)
 from karbiquad import best_code, read_raw
-from trim import TARGET_HZ, search
+from trim import LOW_HZ, TARGET_HZ, search
 
-LOW_HZ = 100e3
 NODES = ("vref", "vrz", "nbias", "vcas", "ib1", "ib2")
 DRIVERS = ("xbias", "xdac")
 
@@ -120,8 +119,7 @@ def figures():
     steps = ["op", 'echo "ncore = $&v(xdut.xbias.ncore)"']
     steps += [f'echo "{node} = $&v(xdut.{node})"' for node in NODES + ("well",)]
     steps += ["alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0", "alter @vdd[acmag] = 1"]
-    steps += [step for f in frequencies
-              for step in (f"ac lin 1 {f:.6g} {f:.6g}", f"write whole.raw v(out) {probes}")]
+    steps += ac_steps(frequencies, "whole", f"v(out) {probes}")
     steps += ["alter @vdd[acmag] = 0", "alter @vsp[acmag] = 0.5", "alter @vsn[acmag] = -0.5",
               f"ac lin 1 {f0:.6g} {f0:.6g}", "write whole.raw v(out)"]
     (folder / "whole.raw").unlink(missing_ok=True)
