@@ -21,7 +21,7 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 layout:
-	$(PYTHON) layout/kbq_vdba1.py
+	for script in layout/kbq_*.py; do $(PYTHON) $$script || exit 1; done
 
 picture: layout
 	$(PYTHON) layout/picture.py

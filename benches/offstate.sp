@@ -22,7 +22,7 @@ vcm cm 0 0.9
 xmix cm cm inp inn kbq_mixer
 
 * FILTER AND LOAD
-xdut vdd 0 en code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 inp inn out karbiquad
+xdut vdd 0 en code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 osc inp inn out karbiquad
 cload out 0 1p
 
 * VDBAS ALONE, INPUTS SWEPT
@@ -33,7 +33,7 @@ vddv vddv 0 {vdd}
 vp p 0 0
 vn n 0 0
 xvdba1 vddv 0 p n z1 w1 ib1 0 en vddv kbq_vdba1
-xvdba2 vddv 0 p n z2 w2 ib2 0 en vddv vddv kbq_vdba2
+xvdba2 vddv 0 p n z2 w2 ib2 0 en vddv vddv 0 0 kbq_vdba2
 
 .control
 set num_threads=1

@@ -32,7 +32,7 @@ def group_of(cell, model, gate, nodes):
     if cell == "kbq_bias" and "well" in nodes:
         return "well"
     if cell in ("kbq_vdba1", "kbq_vdba2"):
-        if pfet and gate in ("p", "n"):
+        if pfet and gate in ("p", "n", "ninput"):
             return "well"
         if pfet and (gate == "enb" or gate.startswith("control")):
             return "flipped"

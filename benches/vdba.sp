@@ -18,7 +18,7 @@ cw1 w1 0 80f
 * VDBA2, p driven, n at vref, z held
 vp2 p2 vref dc 0 ac 1
 vz2 z2 0 dc 0.8 ac 0
-xvdba2 vdd 0 p2 vref z2 w2 ib2 nbias en vcas well kbq_vdba2
+xvdba2 vdd 0 p2 vref z2 w2 ib2 nbias en vcas well vref 0 kbq_vdba2
 * w2 drives the n gates of both VDBAs (105 fF measured) and its wire, with margin
 cw2 w2 0 155f
 

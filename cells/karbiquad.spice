@@ -1,8 +1,8 @@
 * Wire loads: 2 fF on each internal net of a block cell, and 5 fF on each net that runs between
-* blocks here. Pins get their load from the bench. kbq_vdba1 is drawn and carries none: its
-* extracted netlist brings its own.
+* blocks here. Pins get their load from the bench. A drawn block carries none: its extracted
+* netlist brings its own.
 
-.subckt karbiquad vdd vss en code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 inp inn out
+.subckt karbiquad vdd vss en code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 osc inp inn out
 
 * BIAS AND TUNING
 xbias vdd vss en pbias nbias vref vrz vcas well kbq_bias
@@ -10,7 +10,7 @@ xdac vdd vss pbias code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 l
 
 * BIQUAD
 xvdba1 vdd vss vref w2 z1 w1 ib1 nbias en well kbq_vdba1
-xvdba2 vdd vss w1 w2 z2 w2 ib2 nbias en vcas well kbq_vdba2
+xvdba2 vdd vss w1 w2 z2 w2 ib2 nbias en vcas well vref osc kbq_vdba2
 * C1 = 1.46 pF and C2 = 3.65 pF (r = 2.5) put code 8 near 1.0 MHz at tt
 * C1 top plate on z1, bottom plate lifted by inp
 xc1 z1 inp sky130_fd_pr__cap_mim_m3_1 w=26.86 l=26.86
@@ -38,7 +38,7 @@ cw_z2 z2 vss 5f
 cw_w1 w1 vss 5f
 cw_w2 w2 vss 5f
 cw_en en vss 5f
-* the loop's code, wired from the tuning logic
+* the loop's code and osc, wired from the tuning logic
 cw_loop_select loop_select vss 5f
 cw_loop0 loop0 vss 5f
 cw_loop1 loop1 vss 5f
@@ -47,5 +47,6 @@ cw_loop3 loop3 vss 5f
 cw_loop4 loop4 vss 5f
 cw_loop5 loop5 vss 5f
 cw_loop6 loop6 vss 5f
+cw_osc osc vss 5f
 
 .ends karbiquad

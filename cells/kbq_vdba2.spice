@@ -1,4 +1,4 @@
-.subckt kbq_vdba2 vdd vss p n z w ib nbias en cascode well
+.subckt kbq_vdba2 vdd vss p n z w ib nbias en cascode well vref osc
 
 * BIAS
 * ib diode, two units
@@ -15,10 +15,10 @@ xsink2 control2 ib vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 p
 * is the bias's filtered copy of vdd, so the body effect carries no supply ripple.
 * 3 input units, 5 output units
 * l=1 for output resistance at z
-* cell 1 input, gate n
-xinput1_1 control1 n common1 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinput1_2 control1 n common1 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinput1_3 control1 n common1 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cell 1 input, gate n through its switch
+xinput1_1 control1 ninput common1 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinput1_2 control1 ninput common1 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinput1_3 control1 ninput common1 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cell 1 output, gate p
 xoutput1_1 mirror p common1 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoutput1_2 mirror p common1 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,28 +29,40 @@ xoutput1_5 mirror p common1 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29
 xinput2_1 control2 p common2 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinput2_2 control2 p common2 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinput2_3 control2 p common2 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* cell 2 output, gate n
-xoutput2_1 z n common2 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoutput2_2 z n common2 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoutput2_3 z n common2 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoutput2_4 z n common2 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoutput2_5 z n common2 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cell 2 output, gate n through its switch
+xoutput2_1 z ninput common2 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutput2_2 z ninput common2 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutput2_3 z ninput common2 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutput2_4 z ninput common2 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutput2_5 z ninput common2 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CALIBRATION SWITCHES
+* osc high moves the n gates from n (w2 in the filter) to vref, which opens VDBA2's own
+* feedback so that the biquad oscillates at its natural frequency. Both sit at the w level,
+* about 0.2 V, where an nfet has 1.4 V of drive at 1.62 V.
+xosc_p oscb osc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xosc_n oscb osc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* about 2 kOhm into the 70 fF of the n gates, a pole near 1 GHz
+xinput_switch ninput oscb n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcal_switch ninput osc vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FLIPPED DEVICES
 * Narrow and in strong inversion on purpose: the high Vsg keeps the input devices
 * saturated at ff_hot, and the small gate load on control keeps the DFVF loop fast.
 * A wider device here adds about 0.2 degree of lag at 1 MHz.
-xflipped1 common1 control1 supply1 well sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xflipped2 common2 control2 supply2 well sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* These, the supply switches and the enable pfet sit in a well at vdd, so that no p+ at vdd
+* lies in the quiet well; their sources are within a switch drop of vdd.
+xflipped1 common1 control1 supply1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xflipped2 common2 control2 supply2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ENABLE
 * Series switches feed the flipped devices. With en low the sinks stop and the
 * control nodes float low, so the flipped devices would otherwise feed the output
 * devices into the mirror.
-xenable_p enb en vdd well sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenable_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xenable_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsupply1 supply1 enb vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsupply2 supply2 enb vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsupply1 supply1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsupply2 supply2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT MIRROR
 * Self-cascode pairs. The lower device sits at the edge of saturation (Vds about
@@ -86,19 +98,5 @@ xfollower_sink12 w nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29
 xfollower_sink13 w nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfollower_sink14 w nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfollower_sink15 w nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE LOAD
-* 2 fF per internal net, ports at top level
-cw_common1 common1 vss 2f
-cw_control1 control1 vss 2f
-cw_common2 common2 vss 2f
-cw_control2 control2 vss 2f
-cw_mirror mirror vss 2f
-cw_enb enb vss 2f
-cw_supply1 supply1 vss 2f
-cw_supply2 supply2 vss 2f
-cw_mirror_input mirror_input vss 2f
-cw_mirror_output mirror_output vss 2f
-cw_followerdrain followerdrain vss 2f
 
 .ends kbq_vdba2
