@@ -33,6 +33,10 @@ cload out 0 1p
 set num_threads=1
 save v(vdd) v(en) v(xdut.xbias.ncore) v(xdut.xbias.start) v(xdut.well) i(vdd)
 + @m.xdut.xbias.xstart_pull.msky130_fd_pr__nfet_01v8[id]
+* every net with p+ diffusion in the quiet well
++ v(xdut.xvdba1.common1) v(xdut.xvdba1.common2) v(xdut.xvdba1.control1) v(xdut.xvdba1.control2)
++ v(xdut.xvdba1.mirror) v(xdut.z1) v(xdut.xvdba2.common1) v(xdut.xvdba2.common2)
++ v(xdut.xvdba2.control1) v(xdut.xvdba2.control2) v(xdut.xvdba2.mirror) v(xdut.z2)
 tran 100n $&tstop 0 500n
 write edges.raw
 .endc

@@ -7,6 +7,10 @@ from karbiquad import read_raw
 from startup_post import settling
 
 START_PULL = "i(@m.xdut.xbias.xstart_pull.msky130_fd_pr__nfet_01v8[id])"
+# nets with p+ diffusion in the quiet well, by the name printed
+QUIET_WELL_NETS = {f"vdba{vdba}_{net}": f"v(xdut.xvdba{vdba}.{net})" for vdba in (1, 2)
+                   for net in ("common1", "common2", "control1", "control2", "mirror")}
+QUIET_WELL_NETS.update({"vdba1_z": "v(xdut.z1)", "vdba2_z": "v(xdut.z2)"})
 
 
 def supply_edges(time, supply):
@@ -47,6 +51,13 @@ def figures():
     yield "ramp_vcore_mv", ramp_vcore * 1e3
     yield "dip_vcore_mv", dip_vcore * 1e3
     yield "start_fa", abs(mean_before(time, plot[START_PULL], stop)) * 1e15
+
+    # forward bias of the quiet well's p+ diffusions against the well, over the whole run
+    well = plot["v(xdut.well)"]
+    forward = {name: float(np.max(plot[vector] - well)) for name, vector in QUIET_WELL_NETS.items()}
+    for name, value in forward.items():
+        yield f"well_forward_{name}_v", value
+    yield "well_forward_v", max(forward.values())
 
 
 if __name__ == "__main__":

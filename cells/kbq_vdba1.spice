@@ -38,17 +38,19 @@ xoutput2_5 z n common2 well sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 
 * Narrow and in strong inversion on purpose: the high Vsg keeps the input devices
 * saturated at ff_hot, and the small gate load on control keeps the DFVF loop fast.
 * A wider device here adds about 0.2 degree of lag at 1 MHz.
-xflipped1 common1 control1 supply1 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xflipped2 common2 control2 supply2 well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* These, the supply switches and the enable pfet sit in a well at vdd, so that no p+ at vdd
+* lies in the quiet well; their sources are within a switch drop of vdd.
+xflipped1 common1 control1 supply1 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xflipped2 common2 control2 supply2 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ENABLE
 * Series switches feed the flipped devices. With en low the sinks stop and the
 * control nodes float low, so the flipped devices would otherwise feed the output
 * devices into the mirror.
-xenable_p enb en vdd well sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenable_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xenable_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsupply1 supply1 enb vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsupply2 supply2 enb vdd well sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsupply1 supply1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsupply2 supply2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT MIRROR
 * Self-cascode pairs. The lower device sits at the edge of saturation (Vds about

@@ -32,16 +32,17 @@ TRACKS = ["control2", "mirror", "common1", "common2", "z", "control1"]
 TRUNKS = {"control2": -3.0, "mirror": -1.8, "common2": -0.6, "common1": 0.6, "z": 1.8, "control1": 3.0}
 RAILS = {"p": 3.18, "n": 3.58}
 CONNECTORS = {"p": -8.5, "n": 8.5}
-TOP = 11.97
+QUAD_Y = 1.92              # above the well at vdd, its spacing and a substrate stripe
+TOP = QUAD_Y + 11.97
 
 
 def track(level, net):
-    return level * ROW_PITCH + (RAILS[net] if net in RAILS else 0.25 + TRACK * TRACKS.index(net))
+    return QUAD_Y + level * ROW_PITCH + (RAILS[net] if net in RAILS else 0.25 + TRACK * TRACKS.index(net))
 
 
 reach = {}
 for level, pattern in enumerate(QUAD):
-    base = level * ROW_PITCH
+    base = QUAD_Y + level * ROW_PITCH
     for column, group in enumerate(pattern):
         centre = (column - (len(pattern) - 1) / 2) * QUAD_PITCH
         strips, pads = transistor("p", 2.5, 1, centre - 0.79, base)
@@ -63,7 +64,7 @@ for level, pattern in enumerate(QUAD):
         vertical(MET1, centre, pads[0].center().y, track(level, gate))
         via(centre, track(level, gate))
         reach.setdefault((level, gate), [CONNECTORS[gate]]).append(centre)
-draw(PSDM, -QUAD_EDGE + 0.145, -IMPLANT, QUAD_EDGE - 0.145, 2 * ROW_PITCH + 2.5 + IMPLANT)
+draw(PSDM, -QUAD_EDGE + 0.145, QUAD_Y - IMPLANT, QUAD_EDGE - 0.145, QUAD_Y + 2 * ROW_PITCH + 2.5 + IMPLANT)
 
 # tracks and gate rails
 for (level, net), xs in reach.items():
@@ -78,20 +79,26 @@ for net in ("p", "n"):
 P_PIN = vertical(MET2, CONNECTORS["p"], track(2, "p"), TOP)
 N_PIN = vertical(MET2, CONNECTORS["n"], track(2, "n"), TOP)
 
-# N-WELL TAPS
-# The well is the quiet net well, filtered from vdd in the bias and carrying no DC
-# current. Its ring and stripes are li, with met1 on the side stripes only; the met1
-# over the top and under-quad stripes is the vdd rail.
+# N-WELLS
+# The quad sits alone in the quiet well, filtered from vdd in the bias and carrying no DC
+# current, with li taps all round and met1 on its side stripes. The flipped devices, supply
+# switches and enable pfet sit in a well at vdd below it, whose top stripe lies under the
+# vdd rail. A substrate ring at vss runs between the two wells and round the quiet one.
 UNDER_QUAD = -0.415        # tap centres
 WELL_BOTTOM = -3.635
-draw(NWELL, -QUAD_EDGE - TAP_WIDTH - WELL, WELL_BOTTOM - 0.145 - WELL, QUAD_EDGE + TAP_WIDTH + WELL, TOP)
-tap("n", -QUAD_EDGE - TAP_WIDTH, 11.5, QUAD_EDGE + TAP_WIDTH, 11.79, metal=False)
-tap("n", -QUAD_EDGE, UNDER_QUAD - 0.145, QUAD_EDGE, UNDER_QUAD + 0.145, inset=0.22, overlap=TAP_WIDTH / 2,
-    metal=False)
+QUIET_BOTTOM = QUAD_Y + UNDER_QUAD
+WELL_SIDE = QUAD_EDGE + TAP_WIDTH + WELL
+draw(NWELL, -WELL_SIDE, QUIET_BOTTOM - 0.145 - WELL, WELL_SIDE, TOP)
+tap("n", -QUAD_EDGE - TAP_WIDTH, TOP - 0.47, QUAD_EDGE + TAP_WIDTH, TOP - 0.18, metal=False)
+tap("n", -QUAD_EDGE - TAP_WIDTH, QUIET_BOTTOM - 0.145, QUAD_EDGE + TAP_WIDTH, QUIET_BOTTOM + 0.145, metal=False)
+draw(NWELL, -WELL_SIDE, WELL_BOTTOM - 0.145 - WELL, WELL_SIDE, UNDER_QUAD + 0.145 + WELL)
+tap("n", -QUAD_EDGE - TAP_WIDTH, UNDER_QUAD - 0.145, QUAD_EDGE + TAP_WIDTH, UNDER_QUAD + 0.145)
 tap("n", -QUAD_EDGE - TAP_WIDTH, WELL_BOTTOM - 0.145, QUAD_EDGE + TAP_WIDTH, WELL_BOTTOM + 0.145, metal=False)
 for side in (-1, 1):
-    tap("n", side * QUAD_EDGE, WELL_BOTTOM + 0.145, side * (QUAD_EDGE + TAP_WIDTH), 11.5,
+    tap("n", side * QUAD_EDGE, QUIET_BOTTOM + 0.145, side * (QUAD_EDGE + TAP_WIDTH), TOP - 0.47,
         inset=0.22, overlap=TAP_WIDTH / 2, short=True)
+    tap("n", side * QUAD_EDGE, WELL_BOTTOM + 0.145, side * (QUAD_EDGE + TAP_WIDTH), UNDER_QUAD - 0.145,
+        inset=0.22, overlap=TAP_WIDTH / 2)
 
 # FLIPPED DEVICES AND SUPPLY SWITCHES
 # supply gate down on enb, flipped gate up to its control trunk, drain under its
@@ -151,10 +158,15 @@ EDGE = 8.975
 PSIDE = EDGE - TAP_WIDTH
 STRIPE_1, STRIPE_2 = -7.395, -12.6
 BOTTOM_TAP = -22.86
+BETWEEN_WELLS = (UNDER_QUAD + QUIET_BOTTOM) / 2
+tap("p", -EDGE, TOP + 0.13, EDGE, TOP + 0.42, metal=False)
+tap("p", -PSIDE, BETWEEN_WELLS - 0.145, PSIDE, BETWEEN_WELLS + 0.145, metal=False, overlap=TAP_WIDTH / 2)
 tap("p", -EDGE, -4.38, EDGE, -4.09, metal=False)
 tap("p", -EDGE, BOTTOM_TAP - 0.145, EDGE, BOTTOM_TAP + 0.145)
 for side in (-1, 1):
     tap("p", side * PSIDE, BOTTOM_TAP + 0.145, side * EDGE, -4.38, inset=0.22, overlap=TAP_WIDTH / 2)
+    # li only beside the quad, where the gate connectors run in met1
+    tap("p", side * PSIDE, -4.09, side * EDGE, TOP + 0.13, metal=False, inset=0.22, overlap=TAP_WIDTH / 2)
 for y in (STRIPE_1, STRIPE_2):
     tap("p", -PSIDE, y - 0.145, PSIDE, y + 0.145, metal=False, overlap=TAP_WIDTH / 2)
 
@@ -247,12 +259,13 @@ via(gate.x, Z_Y)
 strap(follower[1], high=STRIPE_1 + 0.13)
 
 # VDD RAIL
-# met1 over the top stripe, down the right side beside the well's stripe to the follower
-# drain, and along the under-quad stripe to the supply switches and the enable pfet
+# met1 over the quiet well's top stripe, down the right side beside its stripe to the
+# follower drain, and along the vdd well's top stripe to the supply switches and the enable
+# pfet
 VDD_X = 7.2
 horizontal(MET1, follower[1].center().x, VDD_X, STRIPE_1)
-horizontal(MET1, -1, VDD_X + 0.13, 11.645)
-vertical(MET1, VDD_X, STRIPE_1, 11.645)
+horizontal(MET1, -1, VDD_X + 0.13, TOP - 0.325)
+vertical(MET1, VDD_X, STRIPE_1, TOP - 0.325)
 horizontal(MET1, enable_p[0].center().x - 0.13, VDD_X, UNDER_QUAD)
 
 # FOLLOWER SINK
@@ -309,8 +322,8 @@ for net, low in (("common1", COMMON_Y), ("control1", CONTROL_Y), ("mirror", mirr
     vertical(MET3, TRUNKS[net], low, track(2, net), width=TRUNK)
 
 # PORTS
-label(MET1, "vdd", db.DBox(-1, 11.515, 1, 11.775))
-label(MET1, "well", db.DBox(-QUAD_EDGE - 0.275, 10.5, -QUAD_EDGE - 0.015, 11.0))
+label(MET1, "vdd", db.DBox(-1, TOP - 0.455, 1, TOP - 0.195))
+label(MET1, "well", db.DBox(-QUAD_EDGE - 0.275, TOP - 1.47, -QUAD_EDGE - 0.015, TOP - 0.97))
 label(MET1, "vss", db.DBox(-1, BOTTOM_TAP - 0.13, 1, BOTTOM_TAP + 0.13))
 label(MET2, "p", db.DBox(P_PIN.left, TOP - 0.3, P_PIN.right, TOP))
 label(MET2, "n", db.DBox(N_PIN.left, TOP - 0.3, N_PIN.right, TOP))
