@@ -1,5 +1,3 @@
-* Wire loads: 2 fF on each internal net of a cell, ports get theirs at the top level.
-
 .subckt kbq_outbuf vdd vss in out nbias cascode
 
 * FOLLOWER
@@ -25,8 +23,5 @@ xsink12 out nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.5
 xsink13 out nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsink14 out nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsink15 out nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-
-* WIRE LOAD
-cw_drain drain vss 2f
 
 .ends kbq_outbuf
