@@ -136,6 +136,10 @@ def block_deck(setup, levels):
 .include {ROOT}/benches/blocks.spice
 {top_level_copies()}
 
+* As in the VDBA decks: with the default Newton limits the DC sweeps go through gmin
+* stepping at ff, res and cap high, -20 C.
+.option itl1=500 itl2=500
+
 .control
 set num_threads=1
 {control}

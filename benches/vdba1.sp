@@ -1,6 +1,4 @@
 karbiquad VDBA1 alone: transconductance peaking and lag at 1 MHz, code 8
-.include cells/kbq_bias.spice
-.include cells/kbq_dac.spice
 .include benches/fixture.spice
 .include benches/core.spice
 

@@ -16,6 +16,11 @@ change was built into the cells. The first reviewed a reference level from five 
 with one bypass (R24 to R27), the second the form that was built, with the cascodes and the
 quiet n-well (R28 to R31).
 
+R32 to R38 come from the review of the plan to draw every block. Two faults (R32, R33) were
+found by reading the built filter after the supply repairs, its waveforms and netlists, and a
+reviewer who had only the specification and the plan of the drawn filter then worked the
+rest by hand.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 40 9 28 18
@@ -271,3 +276,61 @@ quiet n-well (R28 to R31).
      - the cascode level's capacitor is 0.5 pF; the startup bench prints vref's settling after
        the ramp and after en
      - startup (vref_settle_us, vref_enable_us, printed); function (filtering rows)
+   * - R32
+     - vref from the bias settles at the slow pole of its two RC stages (3.2 us, 3.8 us with R
+       and C high), so out is within 2 mV of its level only about 16 us (tt) to 18 us
+       (ss_cold) after en rises, twice the 8 us before the repairs. A boost that only adds
+       current ends 11 to 18 mV off after a 1 us dip of en.
+     - serious
+     - a boost that keeps the level: for a fixed time after the core's running detector
+       fires, sixty more pbias units feed reflevel beside five more Rref units, and the second
+       stage and the nbias filter are bypassed (doc/design_notes.rst, "Turn-on after en")
+     - startup (turn_on row, every corner: the worst of en low for 1 us, 5 us and 1 ms;
+       each printed)
+   * - R33
+     - The quiet n-well held p+ diffusions at vdd, the supply switches and the enable pfet of
+       each VDBA. A supply step leaves them forward biased against the well, 0.78 V with 1 us
+       edges at ss_cold, and a well tied through 200 kOhm is a weak guard against latch-up.
+     - serious
+     - only the quad units and their dummies stay in the quiet well; the flipped devices,
+       supply switches and enable pfet sit in a well at vdd; a substrate ring at vss runs
+       round the quiet well; kbq_vdba1 redrawn so and kbq_vdba2 drawn so
+     - edges (well_forward row, every corner, with each quiet-well net printed); DRC and LVS
+       of both VDBAs
+   * - R34
+     - A short en pulse inside a calibration window stops every current and loses counts that
+       the 61-count floor does not catch, so the search takes a bit the wrong way.
+     - serious
+     - en low sets an abort flag asynchronously, cleared by the next cal
+     - not built yet: the logic bench and a self-calibrating run with such a pulse come with
+       the tuning logic
+   * - R35
+     - CI would pass 30 minutes, because the configurations ran one after another, each on
+       three cores, and the new block configurations and the calibrating run add to the sum.
+     - serious
+     - .ci/run starts every configuration at once with its own share of the cores; the model
+       bench's block deck takes the Newton limits of the VDBA decks
+     - CI run time, per configuration in the README
+   * - R36
+     - The block rows miss most layout errors. Added capacitance on VDBA2's control and
+       mirror nodes damps its DFVF loop, so its peaking falls while its lag grows and Q rises;
+       too little peaks most at ff, res and cap high, -20 C.
+     - moderate
+     - vdba2_stability also at ff, res and cap high, -20 C; the filter's Q rows simulate
+       every drawn leaf extracted; for the driver and the DAC, DRC and LVS are the layout
+       checks
+     - kbq_vdba2 configuration (four corners); karbiquad q_trimmed and q_mismatch
+   * - R37
+     - A block configuration that takes the rest of the filter from schematics simulates every
+       other drawn block bare, because a drawn block's schematic has lost its wire loads.
+     - moderate
+     - every configuration that simulates a drawn leaf lists it with its layout key, and the
+       block benches take the bias and the DAC from the configuration rather than by include
+     - each configuration's run (its extracted cells are listed in the run log)
+   * - R38
+     - out - vref is set by VDBA2's follower against the driver's, which sit in two cells, and
+       out_level has little margin.
+     - minor
+     - the driver's follower sits at the cell's left edge, drawn like VDBA2's follower, to face
+       it in the macro
+     - not built yet: the macro's extracted offset run
