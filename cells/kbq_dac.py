@@ -25,7 +25,6 @@ INVERTER = f"w=0.42 l=0.5 {junctions(0.42)}"
 class Netlist:
     def __init__(self):
         self.lines = []
-        self.internal_nets = []
 
     def comment(self, text):
         self.lines.append(f"* {text}")
@@ -51,12 +50,10 @@ class Netlist:
                 if copies > 1:
                     name += f"_{copy}"
                 self.device(name, nodes[level + 1], "pbias", nodes[level], "vdd", PFET, UNIT)
-        self.internal_nets.extend(nodes[1:-1])
 
     def switch(self, name, source, gate, output, label="switch, long L for low leakage"):
         self.comment(label)
         self.device(name, output, gate, source, "vdd", PFET, SWITCH)
-        self.internal_nets.append(source)
 
 
 def write():
@@ -76,7 +73,6 @@ def write():
     netlist.comment("pin select, inverted loop_select")
     netlist.device("pin_select_pull_up", "pin_select", "loop_select", "vdd", "vdd", PFET, INVERTER)
     netlist.device("pin_select_pull_down", "pin_select", "loop_select", "vss", "vss", NFET, INVERTER)
-    netlist.internal_nets.append("pin_select")
 
     for bit in range(4):
         loop = f"loop{bit + SHARED_LOOP_OFFSET}"
@@ -97,7 +93,6 @@ def write():
         netlist.device(f"{gate}_loop_pull_up", gate, loop, f"{gate}_up", "vdd", PFET, INVERTER)
         netlist.device(f"{gate}_loop_select_pull_up", gate, "loop_select", f"{gate}_up", "vdd", PFET,
                        INVERTER)
-        netlist.internal_nets.extend([gate, f"{gate}_code", f"{gate}_loop", f"{gate}_up"])
 
     for name, loop, _ in LOOP_ONLY_BITS:
         gate = f"switch_{name}"
@@ -108,7 +103,6 @@ def write():
         netlist.device(f"{gate}_loop_pull_down", gate, loop, f"{gate}_low", "vss", NFET, INVERTER)
         netlist.device(f"{gate}_loop_select_pull_down", f"{gate}_low", "loop_select", "vss", "vss", NFET,
                        INVERTER)
-        netlist.internal_nets.extend([gate, f"{gate}_low"])
     netlist.blank()
 
     netlist.comment("IB1 SOURCES")
@@ -183,11 +177,6 @@ def write():
         netlist.switch(f"ib2_{name}_switch", f"ib2_{name}", f"switch_{name}", "ib2")
     netlist.blank()
 
-    netlist.comment("WIRE LOAD")
-    netlist.comment("2 fF on each internal net, ports are loaded at the top level")
-    for net in netlist.internal_nets:
-        netlist.lines.append(f"cw_{net} {net} vss 2f")
-    netlist.blank()
     netlist.lines.append(".ends kbq_dac")
 
     Path(__file__).with_name("kbq_dac.spice").write_text("\n".join(netlist.lines) + "\n")

@@ -384,109 +384,4 @@ xib2_coarse_level5_16 ib2_coarse pbias ib2_coarse_level4 vdd sky130_fd_pr__pfet_
 * switch, long L for low leakage
 xib2_coarse_switch ib2 switch_coarse ib2_coarse vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
-* WIRE LOAD
-* 2 fF on each internal net, ports are loaded at the top level
-cw_pin_select pin_select vss 2f
-cw_switch0 switch0 vss 2f
-cw_switch0_code switch0_code vss 2f
-cw_switch0_loop switch0_loop vss 2f
-cw_switch0_up switch0_up vss 2f
-cw_switch1 switch1 vss 2f
-cw_switch1_code switch1_code vss 2f
-cw_switch1_loop switch1_loop vss 2f
-cw_switch1_up switch1_up vss 2f
-cw_switch2 switch2 vss 2f
-cw_switch2_code switch2_code vss 2f
-cw_switch2_loop switch2_loop vss 2f
-cw_switch2_up switch2_up vss 2f
-cw_switch3 switch3 vss 2f
-cw_switch3_code switch3_code vss 2f
-cw_switch3_loop switch3_loop vss 2f
-cw_switch3_up switch3_up vss 2f
-cw_switch_quarter switch_quarter vss 2f
-cw_switch_quarter_low switch_quarter_low vss 2f
-cw_switch_half switch_half vss 2f
-cw_switch_half_low switch_half_low vss 2f
-cw_switch_coarse switch_coarse vss 2f
-cw_switch_coarse_low switch_coarse_low vss 2f
-cw_ib1_base ib1_base vss 2f
-cw_ib1_bit0_level1 ib1_bit0_level1 vss 2f
-cw_ib1_bit0 ib1_bit0 vss 2f
-cw_ib1_bit1 ib1_bit1 vss 2f
-cw_ib1_bit2 ib1_bit2 vss 2f
-cw_ib1_bit3 ib1_bit3 vss 2f
-cw_ib1_quarter_level1 ib1_quarter_level1 vss 2f
-cw_ib1_quarter_level2 ib1_quarter_level2 vss 2f
-cw_ib1_quarter_level3 ib1_quarter_level3 vss 2f
-cw_ib1_quarter_level4 ib1_quarter_level4 vss 2f
-cw_ib1_quarter_level5 ib1_quarter_level5 vss 2f
-cw_ib1_quarter_level6 ib1_quarter_level6 vss 2f
-cw_ib1_quarter_level7 ib1_quarter_level7 vss 2f
-cw_ib1_quarter ib1_quarter vss 2f
-cw_ib1_half_level1 ib1_half_level1 vss 2f
-cw_ib1_half_level2 ib1_half_level2 vss 2f
-cw_ib1_half_level3 ib1_half_level3 vss 2f
-cw_ib1_half ib1_half vss 2f
-cw_ib1_coarse ib1_coarse vss 2f
-cw_ib2_base_fifths_level1 ib2_base_fifths_level1 vss 2f
-cw_ib2_base_fifths_level2 ib2_base_fifths_level2 vss 2f
-cw_ib2_base_fifths_level3 ib2_base_fifths_level3 vss 2f
-cw_ib2_base_fifths_level4 ib2_base_fifths_level4 vss 2f
-cw_ib2_base ib2_base vss 2f
-cw_ib2_bit0_level1 ib2_bit0_level1 vss 2f
-cw_ib2_bit0_level2 ib2_bit0_level2 vss 2f
-cw_ib2_bit0_level3 ib2_bit0_level3 vss 2f
-cw_ib2_bit0_level4 ib2_bit0_level4 vss 2f
-cw_ib2_bit0 ib2_bit0 vss 2f
-cw_ib2_bit1_level1 ib2_bit1_level1 vss 2f
-cw_ib2_bit1_level2 ib2_bit1_level2 vss 2f
-cw_ib2_bit1_level3 ib2_bit1_level3 vss 2f
-cw_ib2_bit1_level4 ib2_bit1_level4 vss 2f
-cw_ib2_bit1 ib2_bit1 vss 2f
-cw_ib2_bit2_level1 ib2_bit2_level1 vss 2f
-cw_ib2_bit2_level2 ib2_bit2_level2 vss 2f
-cw_ib2_bit2_level3 ib2_bit2_level3 vss 2f
-cw_ib2_bit2_level4 ib2_bit2_level4 vss 2f
-cw_ib2_bit2 ib2_bit2 vss 2f
-cw_ib2_bit3_level1 ib2_bit3_level1 vss 2f
-cw_ib2_bit3_level2 ib2_bit3_level2 vss 2f
-cw_ib2_bit3_level3 ib2_bit3_level3 vss 2f
-cw_ib2_bit3_level4 ib2_bit3_level4 vss 2f
-cw_ib2_bit3 ib2_bit3 vss 2f
-cw_ib2_quarter_level1 ib2_quarter_level1 vss 2f
-cw_ib2_quarter_level2 ib2_quarter_level2 vss 2f
-cw_ib2_quarter_level3 ib2_quarter_level3 vss 2f
-cw_ib2_quarter_level4 ib2_quarter_level4 vss 2f
-cw_ib2_quarter_level5 ib2_quarter_level5 vss 2f
-cw_ib2_quarter_level6 ib2_quarter_level6 vss 2f
-cw_ib2_quarter_level7 ib2_quarter_level7 vss 2f
-cw_ib2_quarter_level8 ib2_quarter_level8 vss 2f
-cw_ib2_quarter_level9 ib2_quarter_level9 vss 2f
-cw_ib2_quarter_level10 ib2_quarter_level10 vss 2f
-cw_ib2_quarter_level11 ib2_quarter_level11 vss 2f
-cw_ib2_quarter_level12 ib2_quarter_level12 vss 2f
-cw_ib2_quarter_level13 ib2_quarter_level13 vss 2f
-cw_ib2_quarter_level14 ib2_quarter_level14 vss 2f
-cw_ib2_quarter_level15 ib2_quarter_level15 vss 2f
-cw_ib2_quarter_level16 ib2_quarter_level16 vss 2f
-cw_ib2_quarter_level17 ib2_quarter_level17 vss 2f
-cw_ib2_quarter_level18 ib2_quarter_level18 vss 2f
-cw_ib2_quarter_level19 ib2_quarter_level19 vss 2f
-cw_ib2_quarter ib2_quarter vss 2f
-cw_ib2_half_level1 ib2_half_level1 vss 2f
-cw_ib2_half_level2 ib2_half_level2 vss 2f
-cw_ib2_half_level3 ib2_half_level3 vss 2f
-cw_ib2_half_level4 ib2_half_level4 vss 2f
-cw_ib2_half_level5 ib2_half_level5 vss 2f
-cw_ib2_half_level6 ib2_half_level6 vss 2f
-cw_ib2_half_level7 ib2_half_level7 vss 2f
-cw_ib2_half_level8 ib2_half_level8 vss 2f
-cw_ib2_half_level9 ib2_half_level9 vss 2f
-cw_ib2_half ib2_half vss 2f
-cw_ib2_coarse_level1 ib2_coarse_level1 vss 2f
-cw_ib2_coarse_level2 ib2_coarse_level2 vss 2f
-cw_ib2_coarse_level3 ib2_coarse_level3 vss 2f
-cw_ib2_coarse_level4 ib2_coarse_level4 vss 2f
-cw_ib2_coarse ib2_coarse vss 2f
-
 .ends kbq_dac
