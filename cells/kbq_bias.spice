@@ -130,23 +130,24 @@ cw_reflevel reflevel vss 2f
 * timer, one unit into its capacitor, held empty while start is high
 xboost_timer_source timer pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xboost_timer_reset timer start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xboost_timer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xboost_timer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
 cw_timer timer vss 2f
 * boost high while start and timer are both low
 xboost_nor_start_p norup start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xboost_nor_timer_p nor timer norup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xboost_nor_start_n nor start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xboost_nor_timer_n nor timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* Four inverters square the slow timer edge to a fraction of a ns. The units and the extra
-* resistors must switch together: either alone moves reflevel by about 0.5 mV a ns.
-xboost_inverter1_p square1 nor vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xboost_inverter1_n square1 nor vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xboost_inverter2_p square2 square1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xboost_inverter2_n square2 square1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xboost_inverter3_p boostb square2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xboost_inverter3_n boostb square2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xboost_inverter4_p boost boostb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xboost_inverter4_n boost boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Four inverters square the slow timer edge to about a ns. The units and the extra resistors
+* must switch together: either alone moves reflevel by about 0.5 mV a ns. Long L, because a
+* short pfet that is off leaks 3.7 nA at ff_hot.
+xboost_inverter1_p square1 nor vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xboost_inverter1_n square1 nor vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xboost_inverter2_p square2 square1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xboost_inverter2_n square2 square1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xboost_inverter3_p boostb square2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xboost_inverter3_n boostb square2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xboost_inverter4_p boost boostb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xboost_inverter4_n boost boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 cw_norup norup vss 2f
 cw_nor nor vss 2f
 cw_square1 square1 vss 2f
@@ -214,11 +215,13 @@ xboost_source57 boostsource pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.2
 xboost_source58 boostsource pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xboost_source59 boostsource pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xboost_source60 boostsource pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* The units' drains swing by about 1 V as the switch opens and pump their gate charge into
+* The units' drains swing by about 1.6 V as the switch opens and pump their gate charge into
 * pbias, which lowers every bias current for a microsecond. The capacitor from boost returns
 * the same charge.
 xboost_balance pbias boost sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-xboost_switch reflevel boostb boostsource vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* An nfet, so that the units' drains sit at reflevel like the twelve and give the same
+* current; a pfet switch held them about 0.6 V higher and the boost's level 2 % low.
+xboost_switch boostsource boost reflevel vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 cw_boostsource boostsource vss 2f
 * five Rref units switched at their vss end, where the switch has full drive
 xboost_resistor1 reflevel boostbottom vss sky130_fd_pr__res_high_po w=0.35 l=180

@@ -414,3 +414,99 @@ minutes in the sign-off run, where the three corners run side by side. At the cr
 res and cap high, 1.98 V, -20 C it did not finish within 20 minutes even alone (crossings run of
 2026-12-25), and the crossings record has no model figure there. Its block deck does not yet set
 the Newton limits that the z sweeps use.
+
+Turn-on after en
+----------------
+
+With vref from the bias, out came within 2 mV of its level 10.7 to 14.9 us after en rose at
+tt and 11.7 to 17.9 us at ss_cold, for en low during 1 us, 5 us and 1 ms (the startup bench
+before the change, ``signoff sim signoff/karbiquad.toml startup --corner tt,ss_cold``,
+2026-12-25). The reference's two RC stages settle at their slow pole of 3.2 to 3.8 us.
+
+The fix in kbq_bias is a boost that keeps the reference's level. For a fixed time after the
+core's running detector has pulled the start node low, sixty more pbias units feed reflevel
+beside five more Rref units, so the level stays twelve units times Rref while the time
+constant falls to a sixth, and switches bypass the 100 kOhm of the second stage and the
+1 MOhm of the nbias filter. A timer, one pbias unit into 0.76 pF held empty while the start
+node is high, ends the boost about 3.5 us (ff_hot) to 6 us (ss_cold) after it begins. out
+is now within 2 mV 5.5, 6.1 and 6.3 us after en rises at tt, ss_cold and ff_hot, the worst
+of the three en low times at each corner (``signoff sim signoff/karbiquad.toml startup --corner tt,ss_cold,ff_hot``,
+VDBA1, the DAC and the driver extracted).
+
+The attempts, each on the startup bench at the three corners:
+
+1. The first form, a 0.36 pF timer and a nor gate with one inverter, gave 13.0, 15.4 and
+   12.0 us at tt, ss_cold and ff_hot. The boost ended during the core's start-up overshoot,
+   and the core then stayed 2 to 9 % low for several microseconds. The 2.6 pF of the nbias
+   filter and the sinks' gates charge through the filter's 1 MOhm from the core's own diode
+   node, and starve it for about three time constants of 2.6 us. A copy of the deck with
+   nbias held by a source settled the core 4 us after en at ss_cold.
+2. The nbias filter was bypassed during the boost, and the timer lengthened. At the boost's
+   end reflevel fell by 10 mV: the timer's slow edge reached the units' pfet switch, which
+   acts as a cascode, before the extra resistors' nfet switch, and for some tens of
+   nanoseconds reflevel saw the extra resistors without the extra units.
+3. Four inverters now square the edge, so every switch moves within about a nanosecond,
+   which matters because either set alone moves reflevel by about 0.5 mV a ns. The units'
+   drains still swing when they stop, and that pumped 14 mV into pbias at tt. Every bias
+   current then fell by 4.5 % for about a microsecond, and out was 2.3 mV low at 10 us.
+4. A 46 fF MIM capacitor from the boost signal to pbias returns that charge, since the
+   signal falls by the supply at the same instant: 8.3, 7.5 and 6.7 us. The inverters were
+   then lengthened to l=0.5, because a short pfet that is off leaks 3.7 nA at ff_hot and
+   four of them took the filter's current with en low from 0.9 to 8.3 nA there. That gave
+   9.1, 8.5 and 7.4 us.
+5. The boost's own level was 1 to 2.5 % below the reference's, because the pfet switch held
+   the sixty units' drains about 0.6 V above reflevel. The switch is now an nfet, whose
+   drain sits at reflevel, and the timer's capacitor grew from 0.58 to 0.76 pF, so that
+   the boost outlasts the core's overshoot after a short en pulse: 5.5, 6.1 and 6.3 us.
+
+The boost's units and the twelve reference units do not match exactly. A hand estimate puts
+one sigma of the sixty units against the twelve near 2 % of the level, which would leave
+about 1 mV at 10 us, still decaying at the slow pole. The turn-on row holds the corners
+without mismatch, and no mismatch run of the startup bench was made.
+
+The startup deck integrates with gear. The boost's switches move within a few nanoseconds
+between 100 ns steps, and the trapezoidal rule rang by 18 to 25 mV on reflevel at that
+edge. Gear followed a run with a fixed 5 ns step within about 0.1 mV, in the same run time
+as the trapezoidal rule (hand runs of the tt deck from 1140 us on).
+
+The quiet well's p+ diffusions
+------------------------------
+
+The supply switches and the enable pfet of each VDBA had their sources at vdd inside the
+quiet well, and a fast supply edge forward biased them against the lagging well (0.78 V with
+1 us edges at ss_cold). In both VDBAs they and the flipped devices now sit in a well at vdd,
+1.27 um from the quiet well, with a substrate stripe at vss between the two wells and round
+the quiet one. kbq_vdba1 grew from 638.8 to 683.7 um2, and its control and mirror nodes carry
+7.4 and 12.1 fF (``signoff extract signoff/kbq_vdba1.toml kbq_vdba1``), as before. The flipped
+devices' bodies follow their sources, which sit a switch drop below vdd, so no supply path
+through them grows.
+
+The edges bench now prints the largest forward bias of every quiet-well net against the
+well over its 10 ms ramp and its 200 us dip to 0.4 V, and the row well_forward holds it at
+0.3 V. It reads 0.37, 0.41 and 0.31 V at tt, ss_cold and ff_hot (``signoff sim
+signoff/karbiquad.toml edges --corner tt,ss_cold,ff_hot``, VDBA1 redrawn, 2026-12-25), and
+the row stands on the pending list. Two causes remain:
+
+- During the dip the well follows vdd down to 0.4 V through its 200 kOhm, while z1 and
+  VDBA1's common2 and control2 stay near 0.8 V. C1 holds z1 against inp, which the bench's
+  mixer keeps at 0.9 V, and the quad's output devices are on and tie the other two nets to
+  z1. Only the junctions themselves discharge them, slowly.
+- On the supply's return the well lags vdd by the clamp's threshold, about 0.9 V at ss,
+  -20 C, while VDBA2's common nodes rise with vdd through the supply switches: 0.39 V at
+  ss_cold.
+
+Attempts beyond the split wells:
+
+1. The well clamp ten times wider (w=10): 0.37, 0.45 and 0.31 V. Its threshold at -20 C
+   hardly moves. Dropped.
+2. The well filter at 100 kOhm, its pole twice as high (a hand copy of the ss_cold deck):
+   0.42 V, with VDBA2's common2 at 0.36 V. The nets held during the dip set the figure.
+   Dropped, since it also doubles the well's ripple at 1 MHz.
+3. The same deck with the mixer's common mode at half of vdd, as a mixer on the same supply
+   would give (analysis only, not a change of the bench): the held nets fall below 0.3 V,
+   and VDBA2's common nodes on the return edge set the figure at 0.35 V.
+
+A net held by a capacitor can only forward bias its junction with the charge that it holds,
+and none of these nets reaches vdd through a switch, which was the latch-up hazard of the
+first form. Meeting 0.3 V needs a well that does not follow the supply down, or a clamp
+with a lower threshold than the kit's pfet_01v8 has at -20 C.
