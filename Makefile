@@ -11,7 +11,7 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 demo: setup layout
-	signoff extract signoff/kbq_vdba1.toml kbq_vdba1
+	for cell in kbq_vdba1 kbq_vdba2 kbq_outbuf kbq_dac; do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 	PYTHONPATH=.:benches $(PYTHON) benches/demo.py
 
 test: setup

@@ -15,7 +15,8 @@ from trim import TARGET_HZ, search
 
 CELLS = ["kbq_bias", "kbq_dac", "kbq_vdba1", "kbq_vdba2", "kbq_outbuf"]
 # drawn cells, simulated from their extraction
-EXTRACTED = {"kbq_vdba1": ROOT / "build" / "extracted" / "kbq_vdba1.spice"}
+DRAWN = ["kbq_vdba1", "kbq_vdba2", "kbq_outbuf", "kbq_dac"]
+EXTRACTED = {cell: ROOT / "build" / "extracted" / f"{cell}.spice" for cell in DRAWN}
 
 
 def cell_netlist(cell):
@@ -58,7 +59,8 @@ def main():
     axes.set_ylim(-40, 0)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("out / differential input (dB)")
-    axes.set_title(f"karbiquad at tt, VDBA1 extracted, codes 0 to 15 (code {code} bold)", fontsize=9)
+    axes.set_title(f"karbiquad at tt, drawn blocks extracted, codes 0 to 15 (code {code} bold)",
+                   fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     figure.text(0.99, 0.01, "made by make demo (benches/demo.py)", ha="right", fontsize=6, color="0.5")
     figure.tight_layout()

@@ -1,11 +1,11 @@
 """Writes doc/datasheet.rst and its plots from one sign-off run and the crossings' model runs.
 
-    python3 doc/datasheet.py --run TEXT --records-run TEXT [--spec DIR] [--vdba1 FILE]
+    python3 doc/datasheet.py --run TEXT --records-run TEXT [--spec DIR] [--blocks DIR]
                              [--crossings DIR]
 
---spec is the spec folder of a `signoff run` of signoff/karbiquad.toml, --vdba1 the report of
-the run of signoff/kbq_vdba1.toml, --crossings the folder of `make records`. --run and
---records-run name those runs in the datasheet. Every figure is read from those runs; none is typed in here.
+--spec is the spec folder of a `signoff run` of signoff/karbiquad.toml, --blocks the folder that
+holds the runs of the drawn blocks' configurations (signoff/CELL.toml), --crossings the folder of
+`make records`. --run and --records-run name those runs in the datasheet. Every figure is read from those runs; none is typed in here.
 """
 
 import argparse
@@ -29,7 +29,11 @@ sys.path.insert(0, str(ROOT))
 from karbiquad import read_raw  # noqa: E402
 from karbiquad.model import Biquad, Cubic, ModelError, NoiseSource  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+from startup_post import RAMP_END, enable_windows  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
+DRAWN = ("kbq_vdba1", "kbq_vdba2", "kbq_outbuf", "kbq_dac")
 DOC = ROOT / "doc"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
 PLOT_SIZE = (6.4, 3.6)
@@ -41,14 +45,18 @@ class DatasheetError(Exception):
 
 # READING THE RUNS
 class Run:
-    def __init__(self, spec, vdba1_report):
+    def __init__(self, spec, blocks):
         self.spec = Path(spec)
         if not (self.spec / "values.csv").exists():
             raise DatasheetError(f"{self.spec} has no values.csv: run `make signoff` first")
         with open(self.spec / "values.csv", newline="") as handle:
             self.rows = list(csv.DictReader(handle))
-        report = json.loads(Path(vdba1_report).read_text())
-        self.area = report["figures"]["kbq_vdba1.area_um2"]
+        self.areas = {}
+        for cell in DRAWN:
+            report = Path(blocks) / cell / "report.json"
+            if not report.exists():
+                raise DatasheetError(f"{report} is missing: run `signoff run signoff/{cell}.toml`")
+            self.areas[cell] = json.loads(report.read_text())["figures"][f"{cell}.area_um2"]
 
     def folder(self, bench, corner):
         path = self.spec / bench / corner
@@ -108,7 +116,8 @@ FIGURES = {
     "off": ("offstate", "idd_na", 0),  # the whole filter with en low, before the VDBA sweep
     "noise": ("trim", "noise_uvrms"), "thd": ("trim", "thd_dbc"), "psrr": ("trim", "psrr_db"),
     "reject": ("function", "reject_db"), "settle": ("startup", "settle_us"),
-    "enable": ("startup", "enable_us"), "model_noise": ("model", "noise_uvrms"),
+    "enable": ("startup", "enable_us"), "turn_on": ("startup", "out_enable_us"),
+    "model_noise": ("model", "noise_uvrms"),
     "model_thd": ("model", "thd_dbc"), "p1db": ("model", "p1db_mvpp"),
     "f0_err": ("model", "f0_err_pct"), "q_err": ("model", "q_err_pct"),
     "gain_err": ("model", "gain_err_db"),
@@ -141,6 +150,8 @@ def characteristics(run):
         ("start-up", "bias within 5 % after a 10 us supply ramp", "settle", 2, "us",
          "extracted"),
         ("enable time", "bias within 5 % after en rises", "enable", 2, "us", "extracted"),
+        ("turn-on time", "out within 2 mV after en rises, en low 1 us to 1 ms", "turn_on", 1,
+         "us", "extracted"),
         ("model f0 error", "worst of the 16 codes", "f0_err", 2, "%", "model"),
         ("model Q error", "worst of the 16 codes", "q_err", 1, "%", "model"),
         ("model gain error", "worst of the 16 codes", "gain_err", 2, "dB", "model"),
@@ -274,23 +285,43 @@ def plot_thd(run, per):
 
 def plot_startup(run):
     plot = read_raw(run.folder("startup", "tt") / "startup.raw")[0]
-    figure, axis = plt.subplots(figsize=PLOT_SIZE)
-    axis.plot(plot.axis * 1e6, plot["v(xdut.xbias.ncore)"] * 1e3, "k", lw=1)
-    for start, stop, text in ((0, 10, "supply ramp"), (60, 80, "en low")):
-        axis.axvspan(start, stop, color="0.9")
-        axis.text(start + 1, 5, text, fontsize=7)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("core voltage across Rb (mV)")
-    axis.set_title("bias start-up at tt: supply ramp, then en low and high", fontsize=9)
-    axis.grid(True, lw=0.3)
+    time = plot.axis.real
+    figure, (core, out) = plt.subplots(1, 2, figsize=PLOT_SIZE)
+    early = time <= 150e-6
+    core.plot(time[early] * 1e6, plot["v(xdut.xbias.ncore)"].real[early] * 1e3, "k", lw=1)
+    windows = enable_windows(time, plot["v(enin)"].real)
+    for start, stop in [(0, RAMP_END)] + [(rise - low, rise) for low, rise, _ in windows]:
+        if stop <= 150e-6:
+            core.axvspan(start * 1e6, stop * 1e6, color="0.9")
+    core.set_xlabel("time (us)")
+    core.set_ylabel("core voltage across Rb (mV)")
+    core.set_title("supply ramp, en low 1 us and 5 us", fontsize=8)
+    core.grid(True, lw=0.3)
+    level = plot["v(out)"].real
+    for (low, rise, end), colour in zip(windows, ("C0", "C1", "C2")):
+        span = (time >= rise) & (time <= end)
+        final = np.mean(level[(time >= end - 5e-6) & (time <= end)])
+        low_text = f"{low * 1e6:.0f} us" if low < 1e-4 else f"{low * 1e3:.0f} ms"
+        out.plot((time[span] - rise) * 1e6, (level[span] - final) * 1e3, color=colour, lw=1,
+                 label=f"en low {low_text}")
+    out.axhspan(-2, 2, color="0.9")
+    out.set_xlim(0, 20)
+    out.set_ylim(-20, 20)
+    out.set_xlabel("time after en rises (us)")
+    out.set_ylabel("out - final level (mV)")
+    out.set_title("turn-on of out", fontsize=8)
+    out.legend(fontsize=6)
+    out.grid(True, lw=0.3)
+    figure.suptitle("start-up and turn-on at tt", fontsize=9)
     save(figure, "datasheet_startup.png")
 
 
 # AREA
 def area_estimate(run):
-    """Plates, resistor bodies and gates of the filter, from the cells' netlists."""
+    """Plates, resistor bodies and gates of the parts not drawn yet, from their netlists, and
+    the drawn blocks' areas from their sign-off."""
     mim = resistor = gates = 0.0
-    for name in ("karbiquad", "kbq_bias", "kbq_dac", "kbq_vdba2", "kbq_outbuf"):
+    for name in ("karbiquad", "kbq_bias"):
         text = (ROOT / "cells" / f"{name}.spice").read_text()
         for w, l in re.findall(r"cap_mim_m3_1 w=(\S+) l=(\S+)", text):
             mim += (float(w) + 3) * (float(l) + 3)  # 1.5 um around each plate
@@ -298,8 +329,10 @@ def area_estimate(run):
             resistor += 3 * (float(w) + 1.1) * float(l)  # serpentine: body, spacing, heads
         for w, l in re.findall(r"[np]fet_01v8 w=(\S+) l=(\S+)", text):
             gates += (float(w) + 1) * (float(l) + 1.2) * 2  # device, contacts and wiring
-    return {"MIM capacitors": mim, "res_high_po": resistor, "other devices": gates,
-            "kbq_vdba1, drawn": run.area}
+    area = {"MIM capacitors, estimate": mim, "res_high_po, estimate": resistor,
+            "kbq_bias devices, estimate": gates}
+    area.update({f"{cell}, drawn": value for cell, value in run.areas.items()})
+    return area
 
 
 # THE DOCUMENT
@@ -373,8 +406,9 @@ Every figure below comes from {run}, unless its line says otherwise. The corners
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
 res and cap low); min and max are over those three, typ is tt. Each figure is tagged:
 
-- extracted: the whole filter in ngspice with kbq_vdba1 from its extracted layout and the other
-  blocks from their schematics (with junction areas and estimated wire loads);
+- extracted: the whole filter in ngspice with kbq_vdba1, kbq_vdba2, kbq_dac and kbq_outbuf
+  from their extracted layouts and kbq_bias from its schematic (with junction areas and
+  estimated wire loads);
 - model: the Python model (``karbiquad/model.py``) with its parameters from the block benches
   of the same run and corner (the model bench, ``benches/model.py``).
 
@@ -389,6 +423,7 @@ en              CMOS input          1 runs the filter, 0 turns every current off
 code0 to code3  CMOS input, static  tuning code, code3 is the most significant bit
 loop_select     CMOS input, static  0: the DAC takes code0 to code3; 1: loop0 to loop6
 loop0 to loop6  CMOS input, static  the tuning loop's code, 12 + L/4 LSB
+osc             CMOS input          1 turns the filter into its calibration oscillator; 0 in use
 inp             input               bandpass input through the mixer's 5 kOhm half
 inn             input               the mixer's other half, left open
 out             output              near vref (0.20 to 0.25 V), drives 1 pF
@@ -430,8 +465,9 @@ specification's limit of -35 dBc.
 Layout and area
 ---------------
 
-kbq_vdba1 is drawn by ``layout/kbq_vdba1.py``; its area comes from the sign-off of
-``signoff/kbq_vdba1.toml`` in the same run. The rest of the filter is not drawn; its area is an
+kbq_vdba1, kbq_vdba2, kbq_outbuf and kbq_dac are drawn by their scripts in ``layout/``, and
+their areas come from the sign-off of their own configurations (``signoff/CELL.toml``) in the
+same run. kbq_bias and the top level's C1, C2 and R are not drawn yet; their area is an
 estimate from the netlists (each MIM plate with 1.5 um around it, each poly resistor body at
 three times its area for a serpentine, every other device at twice its gate and contact
 extent), reported and not bound.
@@ -457,11 +493,11 @@ def main():
     parser.add_argument("--run", required=True, help="names the sign-off run in the datasheet")
     parser.add_argument("--records-run", required=True, help="names the crossings' model runs")
     parser.add_argument("--spec", default=ROOT / "build/signoff/karbiquad/spec")
-    parser.add_argument("--vdba1", default=ROOT / "build/signoff/kbq_vdba1/report.json")
+    parser.add_argument("--blocks", default=ROOT / "build/signoff")
     parser.add_argument("--crossings", default=ROOT / "build/crossings")
     args = parser.parse_args()
     try:
-        run = Run(args.spec, args.vdba1)
+        run = Run(args.spec, args.blocks)
         crossings = {}
         for path in sorted(Path(args.crossings).glob("*/spec/model/*/model.json")):
             crossings[path.parent.name] = json.loads(path.read_text())

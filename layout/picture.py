@@ -1,4 +1,4 @@
-"""Draws doc/kbq_vdba1_layout.png from the built GDS, with the kit's layer colours."""
+"""Draws doc/CELL_layout.png from each built GDS of the drawn blocks, with the kit's layer colours."""
 
 import os
 import sys
@@ -8,20 +8,17 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "gds" / "kbq_vdba1.gds"
-PICTURE = ROOT / "doc" / "kbq_vdba1_layout.png"
+CELLS = ("kbq_vdba1", "kbq_vdba2", "kbq_outbuf", "kbq_dac")
 HIDDEN = ("areaid", "boundary", "prBoundary", "pin", "label", "text")
 
 
-def main():
-    if not GDS.exists():
-        sys.exit(f"error: {GDS} is missing; run make layout first")
-    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-    if not properties.exists():
-        sys.exit(f"error: no layer properties at {properties}")
-
+def draw(cell, properties):
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    picture = ROOT / "doc" / f"{cell}_layout.png"
+    if not gds.exists():
+        sys.exit(f"error: {gds} is missing; run make layout first")
     view = lay.LayoutView()
-    view.load_layout(str(GDS), True)
+    view.load_layout(str(gds), True)
     view.load_layer_props(str(properties))
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -37,8 +34,16 @@ def main():
         layer.next()
 
     view.zoom_fit()
-    view.save_image_with_options(str(PICTURE), 900, 700, 0, 0, 0, db.DBox(), False)
-    print(f"wrote {PICTURE.relative_to(ROOT)}")
+    view.save_image_with_options(str(picture), 900, 700, 0, 0, 0, db.DBox(), False)
+    print(f"wrote {picture.relative_to(ROOT)}")
+
+
+def main():
+    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    if not properties.exists():
+        sys.exit(f"error: no layer properties at {properties}")
+    for cell in CELLS:
+        draw(cell, properties)
 
 
 if __name__ == "__main__":
