@@ -15,9 +15,9 @@ xvdba2 vdd vss w1 w2 z2 w2 ib2 nbias en vcas well vref osc kbq_vdba2
 * C1 top plate on z1, bottom plate lifted by inp
 xc1 z1 inp sky130_fd_pr__cap_mim_m3_1 w=26.86 l=26.86
 xc2 z2 vss sky130_fd_pr__cap_mim_m3_1 w=42.56 l=42.56
-* R = 224 kOhm centres Q at tt with the measured VDBA lag, same width as Rb so that
+* R = 200 kOhm centres Q at tt with the four drawn blocks extracted, same width as Rb so that
 * gm2 R tracks over corners
-xr z2 vrz vss sky130_fd_pr__res_high_po w=0.35 l=224
+xr z2 vrz vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * OUTPUT DRIVER
 xout vdd vss z2 out nbias vcas kbq_outbuf

@@ -474,7 +474,7 @@ extent), reported and not bound.
 
 {area}
 
-.. image:: kbq_vdba1_layout.png
+.. image:: layout.png
 
 Tuning at the crossings (model record)
 --------------------------------------

@@ -131,7 +131,7 @@ kbq_vdba1, drawn  639
 total             35765     
 ================  ==========
 
-.. image:: kbq_vdba1_layout.png
+.. image:: layout.png
 
 Tuning at the crossings (model record)
 --------------------------------------

@@ -510,3 +510,55 @@ A net held by a capacitor can only forward bias its junction with the charge tha
 and none of these nets reaches vdd through a switch, which was the latch-up hazard of the
 first form. Meeting 0.3 V needs a well that does not follow the supply down, or a clamp
 with a lower threshold than the kit's pfet_01v8 has at -20 C.
+
+Drawing VDBA2, the output driver and the DAC
+--------------------------------------------
+
+The three cells were drawn with the helpers of layout/devices.py, which came out of the
+kbq_vdba1 script unchanged (kbq_vdba1's GDS was written again and compared equal before the
+quiet-well change). Each cell lost its wire loads in its schematic and is simulated from its
+extraction in every configuration. What failed on the way:
+
+- kbq_dac: the first array ran the ib2 bit-3 and coarse columns' drains on neighbouring met2
+  tracks past the pbias track for the full height of the array. The extracted trim bench gave
+  40.9 dB of supply rejection at tt against 48.9 dB from the schematic. The cause is the
+  coupling of pbias, which carries the supply's signal, into ib2. The five-unit column groups
+  now join their drains on met1 inside the column and leave the array on one short riser,
+  which gave 49.2 dB (each figure from ``signoff sim signoff/kbq_dac.toml trim --corner tt``
+  on the drawing of the time, 2026-12-25). Drawing errors on the way, each fixed in the script: a riser's via pad
+  overlapping a neighbouring track (short found by LVS), psdm.1 (implant too narrow between
+  two columns), via.2 spacing and via enclosure at the array's corners.
+- kbq_dac: the stretch goal of 1350 kHz at code 15 reads 1349.9 kHz at tt with the DAC
+  extracted (same run), 0.1 kHz short. It is a stretch goal, printed and not bound.
+- kbq_vdba2: the lag at 1 MHz rose from 3.9 degrees (schematic without wire loads) to
+  4.9 degrees extracted at tt, against 4.5 degrees with the estimated wire loads that the
+  schematic carried before (``signoff sim signoff/kbq_vdba2.toml vdba2 --corner tt``, with and
+  without ``--schematic``, 2026-12-25). The control, common and mirror nodes sit on met3 trunks over the
+  quad as in kbq_vdba1, and the calibration switches sit beside the n input so that their
+  drains add to n and not to the control nodes. gm peaking stays at 0.009 dB at tt and 0.011 dB
+  at ff, res and cap high, -20 C, the corner of VDBA2's locked row.
+- kbq_outbuf: no failure. Its follower and cascode stand at the left edge, facing VDBA2's
+  follower in the macro.
+
+Q with every drawn block extracted
+----------------------------------
+
+Drawing VDBA2 added lag, as the plan expected (R36): Q at the trimmed code rose by 0.07 at
+each corner. Each figure is from ``signoff sim signoff/karbiquad.toml trim --corner C`` with
+the cells extracted as listed, 2026-12-25:
+
+===================================  =====  =======  ======
+Q at the trimmed code                tt     ss_cold  ff_hot
+===================================  =====  =======  ======
+VDBA1 extracted, R = 224 kOhm        2.00   2.07     1.94
+four cells extracted, R = 224 kOhm   2.07   2.14     2.01
+four cells extracted, R = 216 kOhm   2.05   2.12     1.99
+four cells extracted, R = 200 kOhm   2.01   2.07     1.95
+===================================  =====  =======  ======
+
+The first row is the CI run of commit aa756f8. With R = 224 kOhm the qspread bench's 30
+mismatch samples at tt (seed 1) spread Q from 1.87 to 2.21, so the top of the window was 0.09
+away at tt and less at ss_cold. Q moves little with R here, because the VDBAs' lag and not
+1/R sets most of the damping: 8 kOhm moved it by 0.02. R is now 200 kOhm, which centres Q at
+tt again; f0 at code 8 falls by 0.6 % (1009.2 to 1002.9 kHz at tt), and the supply rejection
+rose from 50.1 to 52.0 dB at tt.

@@ -138,23 +138,34 @@ designing, one bench at one corner is run with `make sim BENCH=trim CORNER=ss_co
 hold no row and run only that way: `paths` (the share of each path in the supply's signal at
 out) and `dac` (ib1 and ib2 of the 16 pin codes and the 128 loop codes).
 
-## Layout of kbq_vdba1
+## Layout of the drawn blocks
 
-kbq_vdba1 is drawn by `layout/kbq_vdba1.py` with klayout.db (`make layout`, which writes
-`build/gds/kbq_vdba1.gds`). The sixteen input and output pfets of its two DFVF cells form one
-common-centroid array in one n-well, with dummies at the row ends and a dummy at the centre,
-so that the p-gated and n-gated groups share a centroid. The n-well's taps and the dummies are
-on the port `well`, which the bias feeds from vdd through an RC filter; the follower drain, the
-supply switches and the enable pfet reach vdd on their own metal. The ib diodes are
-interdigitated with the DFVF sinks, the self-cascode mirror pairs sit side by side between
-dummies, and the fifteen follower sinks form one array of two rows. Tap rings surround the
-n-well and the NMOS rows. The DFVF control and mirror nodes run on short met3 trunks over the
-array, because their capacitance adds lag at 1 MHz. The cell is 18.2 x 35.1 um (638.8 um2, from
-the sign-off run above). Its extraction (`signoff extract signoff/kbq_vdba1.toml kbq_vdba1`,
-2026-12-25) puts 7.2 fF on each control node and 11.9 fF on the mirror node. `make picture`
-draws the figure below from the GDS (`layout/picture.py`).
+kbq_vdba1, kbq_vdba2, kbq_outbuf and kbq_dac are drawn by one short klayout.db script each in
+`layout/` (`make layout`, which writes `build/gds/CELL.gds`), and the scripts share the unit
+device, strap, tap, via and label helpers of `layout/devices.py`. A drawn block has no wire
+loads in its schematic, which LVS compares with its layout, and every bench simulates its
+extraction.
 
-![kbq_vdba1 layout](doc/kbq_vdba1_layout.png)
+- kbq_vdba1 and kbq_vdba2: the sixteen input and output pfets of the two DFVF cells form one
+  common-centroid array in one orientation, with dummies at the row ends and a dummy at the
+  centre, so that the p-gated and n-gated groups share a centroid. Only this quad and its
+  dummies sit in the quiet n-well (`well`, which the bias feeds from vdd through an RC
+  filter); the flipped devices, the supply switches and the enable pfet sit in a well at vdd,
+  with a substrate ring at vss between the two wells and round the quiet one. The ib diodes
+  are interdigitated with the DFVF sinks, the mirror pairs sit side by side between dummies,
+  and the follower sinks form one array. The control, common and mirror nodes run on short
+  met3 trunks over the quad, because their capacitance adds lag at 1 MHz. kbq_vdba2's
+  calibration switches sit beside its n input.
+- kbq_outbuf: the fifteen sinks in one array, the follower and its cascode side by side at
+  the cell's left edge, which faces VDBA2's follower in the macro.
+- kbq_dac: the ib1 and ib2 unit sources interleaved in one array with dummies, each stack's
+  units in one column, the switches and select gates in a row under the array.
+  `cells/kbq_dac.py` writes the schematic; the layout script reads the same unit list and
+  neither writes the other.
+
+`make picture` draws the four cells side by side at one scale (`layout/picture.py`):
+
+![the drawn blocks](doc/layout.png)
 
 ## Pins
 
