@@ -510,3 +510,61 @@ A net held by a capacitor can only forward bias its junction with the charge tha
 and none of these nets reaches vdd through a switch, which was the latch-up hazard of the
 first form. Meeting 0.3 V needs a well that does not follow the supply down, or a clamp
 with a lower threshold than the kit's pfet_01v8 has at -20 C.
+
+Tuning logic
+------------
+
+kbq_tune (rtl/kbq_tune.sv) and its self-checking bench (rtl/kbq_tune_tb.sv) are run by the
+command bench ``logic`` (benches/logic.py, Icarus 13). The bench draws 64 parts over tt and the
+seven crossings of the crossings record's trim table (f0 at pin code 8 and the exponent of f0
+against the DAC current from f0 at pin codes 0 and 15), with a sigma of 5 % on f0 and 0.5 to 2 %
+on each DAC source, and adds a non-monotonic step (loop6 3 % low), both range ends, auto low
+with the pins at code 4, a second cal, ten kinds of abort each between two good calibrations,
+and a reset test: 101 cases. ``signoff sim signoff/karbiquad.toml logic`` (2026-12-25) gave 0
+failures, 0 unknown outputs, a smallest margin of 0.33 counts under the allowance of half the
+local step plus one count, a largest f0 error of 1.28 % against the f0 that the target count
+stands for (1003.27 kHz at the ratio of 0.988), 0.99 % against 1.000 MHz, and 1312.3 us from osc
+rising to done.
+
+Two choices stand beside the architecture's text. The chosen code is judged against the f0 that
+the target count stands for, because the rounding of the target (121 counts against 120.6 at
+0.988) belongs to the parameter, which is set later from the measured ratio. rst_n returns the
+loop code to pin code 8, as the pin table of the architecture's "Tuning logic" section says, and
+does not keep the previous code as the other aborts do: a code kept through reset would be
+unknown after power-up.
+
+A window's close read a period late
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut checked at edge 6 that the window had closed in the cmp domain, from the second
+flop of the synchroniser that brings the cmp side's window back to clk. That flop holds at
+edge 6 what the first one sampled at edge 4.5, while the window was still open, so every
+calibration aborted after its first window (the bench by hand with ``iverilog -g2012`` and
+``vvp``, 2026-12-25: 87 of 95 cases failed, among them every calibration that had to
+finish). The check now comes one edge
+later: at edge 1 of the next window, before it opens, and at an edge 7 after the last window,
+and a decision taken on a window that had not closed is undone by that abort. A calibration
+takes 43 clk periods (1.31 ms) instead of 42.
+
+Unknown outputs that were known
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reset test counted 13 unknown outputs while every output printed 0 or 1 (same run).
+Icarus 13 returns 1 for ``$isunknown`` of a concatenation whatever its bits are. The test now
+asks ``$isunknown`` of each output alone.
+
+Window checks that hid each other
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With eight kinds of abort the bench still passed when either check of a window's closure was
+taken out of a copy of the RTL (a hand run of the bench on edited copies, 2026-12-25): an
+oscillator that stops for good leaves the window open to the end, so the last check catches
+what the per-window check misses, and the other way round. Two aborts were added: cmp pausing
+over the end of a window, which only the per-window check sees, and cmp stopping late in the
+last window, which only the last check sees. On the final RTL and bench the same hand run
+took out or changed one thing at a time, and the bench failed on each of the twelve copies:
+no open check (1 failing case), no per-window close check (1), no last close check (1), no
+count floor (1), en only synchronised (1, the 1 us pulse), loop_select from auto alone (37),
+the farther of the two codes (10), a second cal that restarts the search (2), reset code 64
+(2), an abort that keeps the trial code (9), done not reset (13 unknown outputs) and a bit kept
+on the wrong side of the comparison (90), which is the planted fault tune_keep.
