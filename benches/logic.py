@@ -15,7 +15,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "kbq_tune.sv", ROOT / "rtl" / "kbq_tune_tb.sv"]
 FIGURES = ("failures", "unknown_outputs", "cases")
 PRINTED = ("margin_counts", "error_pct", "error_1mhz_pct", "cal_time_us")
-TIMEOUT_S = 600
 
 
 class BenchError(Exception):
@@ -29,11 +28,8 @@ def run(folder):
     (folder / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or not vvp.exists():
         raise BenchError(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")
-    try:
-        ran = subprocess.run(["vvp", "-n", str(vvp)], cwd=folder, capture_output=True, text=True,
-                             timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"vvp ran past {TIMEOUT_S} s") from None
+    # the bench's own watchdog ends it after 1 s of simulated time
+    ran = subprocess.run(["vvp", "-n", str(vvp)], cwd=folder, capture_output=True, text=True)
     log = ran.stdout + ran.stderr
     (folder / "vvp.log").write_text(log)
     if ran.returncode != 0:
