@@ -123,20 +123,28 @@ ff, res and cap high, -20 C.
 ## Sign-off
 
 The project needs the `signoff` command, which judges the benches against the specification's
-limits at every corner. There are three configurations. `signoff/karbiquad.toml` (kind models)
-runs every bench of the filter, `signoff/kbq_vdba1.toml` (kind analog) signs off the drawn cell
-alone with DRC, LVS, extraction, its stability row and a planted layout fault, and
-`signoff/yield.toml` (kind models, no locked row) trims 30 mismatch samples on the loop's code
-at the two ends of the range. `make signoff` draws the layout and runs the first, and CI runs
-all three. The first holds two planted circuit faults (`tests/faults/`): a start-up device gated
-from the wrong net, which the start-up row catches, and a VDBA2 bias diode drawn as one unit
-instead of two, which moves the model's gm2, f0 and Q and takes Q at the trimmed code out of its
-window. The second holds a layout fault that LVS catches. Only a last line of `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list
-(`signoff/pending`). The `*.limits.toml` files are locked copies and are never edited. While
-designing, one bench at one corner is run with `make sim BENCH=trim CORNER=ss_cold`. Two benches
-hold no row and run only that way: `paths` (the share of each path in the supply's signal at
-out) and `dac` (ib1 and ib2 of the 16 pin codes and the 128 loop codes).
+limits at every corner. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+that everything that failed is on the pending list (`signoff/pending`), which also lists the
+parts not built yet. The `*.limits.toml` files are locked copies and are never edited.
+
+| configuration | kind | what it runs |
+|---|---|---|
+| `signoff/karbiquad.toml` | models | every bench of the filter at tt, ss_cold and ff_hot (30 mismatch samples where a row asks for them), the logic's self-checking bench and the abort run with the logic in d_cosim, and the planted faults |
+| `signoff/yield.toml` | models | 30 mismatch samples trimmed on the loop's code at the two range-end crossings (no locked row) |
+| `signoff/kbq_vdba1.toml`, `signoff/kbq_vdba2.toml` | analog | DRC in both decks, LVS, extraction and the cell's stability row (four corners); kbq_vdba1's planted layout fault |
+| `signoff/kbq_outbuf.toml` | analog | DRC, LVS, extraction and the filtering row with the drawn driver |
+| `signoff/kbq_dac.toml` | analog | DRC, LVS, extraction and the trim row with the drawn DAC |
+
+Every configuration lists each drawn leaf with its layout, so every bench simulates the four
+drawn cells extracted. `make signoff` draws the layout and runs the first; CI runs all six side
+by side. The planted faults (`tests/faults/`): a start-up device gated from the wrong net, which
+the start-up row catches; a VDBA2 bias diode drawn as one unit instead of two, in schematic
+and layout, which takes Q at the trimmed code out of its window; a quad gate drawn on the wrong
+net in kbq_vdba1, which LVS catches; and a search in kbq_tune that keeps a bit on the wrong side
+of the comparison, which the logic bench catches. While designing, one bench at one corner is
+run with `make sim BENCH=trim CORNER=ss_cold`. Two benches hold no row and run only that way:
+`paths` (the share of each path in the supply's signal at out) and `dac` (ib1 and ib2 of the 16
+pin codes and the 128 loop codes).
 
 ## Layout of the drawn blocks
 
