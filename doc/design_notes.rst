@@ -510,3 +510,103 @@ A net held by a capacitor can only forward bias its junction with the charge tha
 and none of these nets reaches vdd through a switch, which was the latch-up hazard of the
 first form. Meeting 0.3 V needs a well that does not follow the supply down, or a clamp
 with a lower threshold than the kit's pfet_01v8 has at -20 C.
+
+kbq_comp, the calibration comparator
+------------------------------------
+
+kbq_comp squares w1 against vref while the biquad oscillates for calibration. Its pmos input
+pair, in an n-well of its own on the pair's common node, feeds a preamp whose loads are two
+diode units and one cross-coupled unit a side (gain about 2, nodes near one diode level).
+nmos copies of the two diode currents feed a pmos latch, cross devices over diodes 0.6/0.5,
+which sets the hysteresis, and copies of the latch currents pull the output node up directly
+and down through an nmos mirror. An inverter, a nor with the run gate and two inverters make
+out. The tail, the output copies and the output node are cut, and the latch nodes pulled to
+vdd, while osc or en is low. The bench (``benches/comp.sp``) starts kbq_bias, checks that its
+core has started, and drives in with vref plus sine segments of 0.5, 1 and 2 MHz at 10, 20
+and 40 mV peak through 100 kOhm and 30 fF, then a triangle of 10 mV peak at 1 mV/us, then
+40 mV at 1 MHz while osc and then en fall.
+
+Figures of ``signoff sim signoff/karbiquad.toml comp --corner C`` (C = tt, ss_cold, ff_hot,
+2026-12-25, kbq_bias and kbq_comp from their schematics):
+
+===================================  ========  ========  ========  ==========
+figure                               tt        ss_cold   ff_hot    budget
+===================================  ========  ========  ========  ==========
+current, osc high (uA)               0.633     0.587     0.871     at most 1
+current, osc or en low (nA)          0.093     0.095     0.115     leakage
+delay, 20 mV peak, 1 MHz (ns)        185.6     183.3     179.5     at most 50
+hysteresis (mV)                      1.37      2.98      1.01      a few mV
+offset, mean of the trips (mV)       0.010     0.022     0.081
+load on in (fF)                      1.89      2.14      1.49      a few fF
+rising edges per input cycle         1 to 1    1 to 1    1 to 1    exactly 1
+===================================  ========  ========  ========  ==========
+
+The delay is counted from in crossing vref to out crossing half the supply, so it includes
+the half hysteresis (0.7 to 1.5 mV at 0.126 mV/ns, 6 to 12 ns). It is over its budget; see
+the last entry below. Edges were counted in every cycle but the first of each segment. The
+load on in is the capacitance that fits the current into in over the 1 MHz, 20 mV cycles; the
+switching kicks (up to 14 nA at tt with in driven directly, a hand copy of the deck) are
+left in the residual.
+
+Failures met on the way. The first five were found on copies of the comparator deck with
+the cell's sizes changed, run by hand with ngspice at tt on 2026-12-25 unless named otherwise.
+
+Input pair in the well at vdd
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the pair's n-well on vdd its common node sat at 1.29 V at tt with the gates at 0.22 V:
+the body effect lifts the pfet_01v8 Vt, and a w=1 l=1 device needs about 1.0 V of gate drive
+at 150 nA even without it (1.06 V at ss, -20 C). At ss_cold that leaves the tail units about
+0.3 V. The pair now has its own n-well on its common node, which sits near 1.18 V at tt.
+
+Latch on the input pair
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first form was a latch on the input pair itself: nmos diode loads with cross-coupled
+devices 1.1 times wider, copies into a pmos mirror. Its hysteresis follows nUT ln(1.1), about
+10 mV at in, and its regeneration rate (1.1 - 1) gm/C with some 30 fF of gates a node is
+slow: out rose 300 ns after in crossed vref at 20 mV peak, 1 MHz, and missed every edge at
+10 mV and 1 MHz. A latch on the pair gives a few mV of hysteresis only with a ratio near 1,
+where it regenerates slowly. The latch was moved behind a preamp.
+
+High-gain first stage
+~~~~~~~~~~~~~~~~~~~~~
+
+A pair with a current-mirror load, an nmos common-source stage and a switched current into
+the first stage's output for the hysteresis: the first stage's output rested at 0.05 V or
+1.1 V and had to slew back across most of that before the second stage moved, about 220 ns
+after the crossing. The preamp now keeps its nodes near one diode level.
+
+Narrow cross devices in the preamp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With diode and cross devices of w=0.6 and 0.42 the narrow device came out stronger than its
+width, the preamp's gain was about 12 instead of the 6 of the widths and its output crossed zero 27 ns after
+the input. All preamp loads are now w=0.42 l=0.5 units, two diodes and one cross device a
+side, which gives a gain of about 2 and a lag of about 10 ns.
+
+lvt latch
+~~~~~~~~~
+
+A latch of pfet_01v8_lvt halves the latch nodes' swing. At l=0.35, cross devices twice the diodes, it gave 95 ns
+and 4.2 mV at tt, but at ff_hot the latch nodes sat within 50 mV of vdd, where the diode and the cross
+device leave saturation and the latch loses its gain: out switched at +7.6 mV both ways and
+the bench stopped on a missing edge (``signoff sim ... comp --corner ff_hot``, 2026-12-25). At
+l=1 every corner worked, but the hysteresis spread over 1.6 to 10.6 mV and the delay over 125
+to 181 ns (same command at the three corners); at l=0.5 the hysteresis spread over 0.25 to
+16 mV (hand copies at tt and ff_hot). The standard pmos latch keeps 1.0 to 3.0 mV over the
+corners. Its output copies, lvt too, leaked 5 nA with osc low at tt; the copies' sources are
+now cut by a switch and the latch nodes pulled to vdd, 0.09 nA.
+
+Delay over its budget (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The delay is 180 to 186 ns against the budget of 50 ns. At tt the preamp's output crosses
+zero about 10 ns after in crosses vref, but the latch's held node (latchd) then moves from
+1.71 V down to 0.93 V over about 130 ns before the latch flips: while the copy into the held
+node is below the cross device's current, that node moves only with the small difference of
+two currents that the slowly rising input changes by about 1 nA a ns. The output copies and
+the output node follow in 30 to 40 ns. Tried, at tt: output copies twice as wide, 199 ns;
+latch and copies at l=0.25, 147 ns but 0.66 mV of hysteresis. Not yet tried: keeping the held
+node near the flip level, more preamp gain ahead of a latch with a larger ratio, and more
+current within the 1 uA (the ff_hot figure leaves 0.13 uA).
