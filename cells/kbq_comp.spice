@@ -32,7 +32,8 @@ cw_common common vss 2f
 
 * INPUT PAIR
 * pmos for the 0.2 V input level, in an n-well of its own on common: with the well at vdd the
-* body effect put common at 1.29 V at tt. 1 um2 of gate keeps the load on in and ref near 3 fF.
+* body effect put common at 1.29 V at tt. 1 um2 of gate keeps the load on in at 1.5 to 2.1 fF
+* (the comparator bench above).
 xinput_in nodea in common common sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xinput_ref nodeb ref common common sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
