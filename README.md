@@ -187,16 +187,39 @@ extraction.
 | inp | input | bandpass input, lifts C1 through the mixer's 5 kOhm half |
 | inn | input | the mixer's other half, left open |
 | out | output | bandpass output near vref (0.20 to 0.25 V, from the bias), drives 1 pF |
+| osc | CMOS input, from kbq_tune | 1 turns the biquad into an oscillator at its own f0 for calibration: VDBA2's n input moves from w2 to vref and kbq_osc and kbq_comp run; 0 in normal operation |
+| cmp | CMOS output, to kbq_tune | w1 squared by kbq_comp while osc is high, one rising edge a cycle; low while osc or en is low |
+
+kbq_tune (`rtl/kbq_tune.sv`), the tuning logic, runs from its own always-on supply and drives
+osc, loop_select and loop0 to loop6 of the filter from cmp and its own pins:
+
+| pin of kbq_tune | direction | function |
+|---|---|---|
+| clk | input | reference clock, 32.768 kHz |
+| rst_n | input | asynchronous reset, active low; the loop code returns to the currents of pin code 8 (L = 32) |
+| cal | input | a rising edge with en high starts a calibration; a second one during a calibration is ignored |
+| auto | input | 1: kbq_dac takes the loop's code; 0: the pins code0 to code3. During a calibration the loop's code is taken whatever auto is |
+| en | input | the filter's en; a low level at any time during a calibration aborts it |
+| cmp | input | from the filter |
+| done | output | calibration finished, loop code valid; low after an abort |
+| osc, loop_select, loop0 to loop6 | outputs | to the filter |
+
+A calibration counts cmp's rising edges over four clk periods for each trial code of a
+successive-approximation search from the top loop bit down, with one clk period of settling
+before each window, and keeps whichever of the two codes that straddle the target count lies
+nearer. It is abandoned, keeping the previous loop code with done and osc low, when en falls,
+when a window's count lies below 61 (0.5 MHz) or the window does not close, or on rst_n.
 
 ## Blocks
 
 | cell | contents | ports | current at tt |
 |---|---|---|---|
 | kbq_bias | constant-gm beta multiplier (K = 8, ten units a side, Rb of 87 kOhm), dynamic start-up, en gating, vref from twelve pbias units in two RC stages, RC filter on nbias, cascode level, RC-filtered n-well supply, vrz replica stack | vdd vss en pbias nbias vref vrz vcas well | 3.9 uA |
-| kbq_dac | base of 12 LSB plus binary 1-2-4-8 sources of pbias units, loop only sources of a quarter, a half and 16 LSB, a static CMOS select between the pins and the loop, outputs ib1 and ib2 near 5:2 | vdd vss pbias code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 ib1 ib2 | in the VDBAs |
-| kbq_vdba1 | two PMOS-input DFVF cells, self-cascode NMOS mirror, NMOS follower, enable switches, quad in its own n-well; drawn | vdd vss p n z w ib nbias en well | 5.1 uA |
-| kbq_vdba2 | the same circuit at 2/5 of the transconductor current, larger bias devices, a cascode on the follower drain | vdd vss p n z w ib nbias en cascode well | 2.9 uA |
-| kbq_outbuf | NMOS follower, a copy of the VDBA2 follower with its cascode, driving 1 pF | vdd vss in out nbias cascode | 1.45 uA |
+| kbq_dac | base of 12 LSB plus binary 1-2-4-8 sources of pbias units, loop only sources of a quarter, a half and 16 LSB, a static CMOS select between the pins and the loop, outputs ib1 and ib2 near 5:2; drawn | vdd vss pbias code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 ib1 ib2 | in the VDBAs |
+| kbq_vdba1 | two PMOS-input DFVF cells, self-cascode NMOS mirror, NMOS follower, enable switches, quad alone in the quiet n-well; drawn | vdd vss p n z w ib nbias en well | 5.1 uA |
+| kbq_vdba2 | the same circuit at 2/5 of the transconductor current, larger bias devices, a cascode on the follower drain, and nfet switches that move its n input from w2 to vref while osc is high; drawn | vdd vss p n z w ib nbias en cascode well vref osc | 2.9 uA |
+| kbq_outbuf | NMOS follower, a copy of the VDBA2 follower with its cascode, driving 1 pF; drawn | vdd vss in out nbias cascode | 1.45 uA |
+| kbq_comp | continuous-time comparator: PMOS pair, preamp, latch with a few mV of hysteresis, CMOS output held low while osc or en is low | vdd vss in ref pbias en osc out | 0.63 uA with osc high, none otherwise |
 
 The top level `cells/karbiquad.spice` holds the blocks, C1 (1.46 pF) and C2 (3.65 pF) as MIM
 capacitors and R (224 kOhm, res_high_po). The block currents are those of the block benches run
@@ -209,10 +232,11 @@ while the blocks were brought up, except kbq_bias's, which adds to its bring-up 
 |---|---|
 | cells/ | one SPICE subcircuit a block and the top level `karbiquad.spice`; `kbq_dac.spice` is written by `cells/kbq_dac.py` |
 | benches/ | ngspice decks, their post scripts and the trim, loop trim, paths and model command benches; `core.spice` holds the design core level that decks and scripts read, `blocks.spice` the blocks of the model bench, `loop.spice` the loop pins' drivers (low unless a bench sets them) |
-| layout/ | the klayout.db script of kbq_vdba1 and the script that draws its picture |
+| layout/ | one klayout.db script a drawn block, their shared device helpers (`devices.py`) and the script that draws their picture |
+| rtl/ | the tuning logic kbq_tune and its self-checking Icarus bench |
 | karbiquad/ | Python: raw-file reader, f0 and Q fit, tone amplitudes, THD, integrated noise, picks, and the filter model (`model.py`) |
 | tests/ | pytest, with own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| signoff/ | the two configurations, the locked limits copies and the pending list |
+| signoff/ | the six configurations, the locked limits copies and the pending list |
 | crossings/ | the configuration of `make crossings`, outside CI |
 | doc/ | datasheet with the script that writes it and its plots, design review, design notes, the crossings record |
 
