@@ -620,3 +620,63 @@ count floor (1), en only synchronised (1, the 1 us pulse), loop_select from auto
 the farther of the two codes (10), a second cal that restarts the search (2), reset code 64
 (2), an abort that keeps the trial code (9), done not reset (13 unknown outputs) and a bit kept
 on the wrong side of the comparison (90), which is the planted fault tune_keep.
+
+Tuning logic through the OpenROAD flow
+--------------------------------------
+
+flow/flow.sh takes kbq_tune through the stock OpenROAD flow (sky130hd) in place, with
+flow/config.mk and flow/constraint.sdc, into a work folder of its own, and then reads the routed
+database back at each corner alone (flow/corners.tcl): the kit's ss_100C_1v60 or ff_n40C_1v95
+Liberty only, the flow's extracted parasitics, the constraints with the tree built, and a 5 %
+derate, early 0.95 and late 1.05. Repair sees both corners at once (CORNERS slow fast) with a
+hold margin of 0.2 ns; after clock tree synthesis the flow's own repair is skipped and
+flow/post_cts.tcl reads the constraints again with the tree built, repairs and legalises.
+OpenROAD runs on two threads (NUM_CORES). The command bench ``flow`` (benches/flow.py) runs it in
+its run folder and reads the router's DRC report (checked against its count in the router's
+metrics), the unrouted nets and each corner's report; a report that cannot be read, an
+unbounded slack or any finding of the corner's constraint check stops it with an error.
+
+``signoff sim signoff/karbiquad.toml flow -j 1 --out build/h/flow`` (2026-12-25, 1 min 38 s
+wall, 2 min 7 s user CPU; a run of the bench before the last change to the
+constraints took 1 min 46 s) gave:
+
+=====================================  =========  =========
+figure                                 slow       fast
+=====================================  =========  =========
+worst setup slack, 5 % derate (ns)     9.086      9.651
+worst hold slack, 5 % derate (ns)      0.546      0.181
+leakage power (nW)                     2925       4.0
+=====================================  =========  =========
+
+with 0 routing violations and 0 unrouted nets, 4612 um2 of cells (73 flip-flops, 1841 um2 of
+them; 49 % of the core) on a die of 10308 um2 at the flow's 40 % starting utilisation. The
+leakage at ss, 100 C, 1.60 V is about 730 times that at ff, -40 C, 1.95 V: temperature rules it. The
+setup figure is the 10 ns bound on the asynchronous inputs (rst_n to the abort flag's set pin);
+register paths keep 394.5 ns in the cmp domain and 15.2 us in the clk domain. The worst hold is
+the removal check of the clk domain's reset release (0.181 ns at fast); register hold paths
+keep 0.238 ns (clk) and 0.199 ns (cmp) there. The flow found 31 hold violations after the tree
+and inserted 4 hold buffers.
+
+With the clock groups taken out of a copy of the constraints (a hand openroad session on the
+routed database of that run), the only endpoints reached across the two domains are the
+window's first synchroniser flop in cmp (win_c1) and, in clk on the falling edge, the return's
+first flop (ack1) and the nine count flops (count_s), which are sampled only after the window's
+close has come back through that synchroniser.
+
+Read-back script stopped on a missing command
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first corner script asked OpenSTA for its list of unconstrained endpoints by an internal
+command that this OpenROAD (26Q2) does not have, and stopped before it wrote a report (by hand
+on the flow's first routed database, 2026-12-25). The report now carries the output of
+check_setup -verbose between two markers, and the bench fails when that section holds anything.
+
+The reset's bound stopped at the clock groups
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first constraints gave cal, en and rst_n an input delay against clk only, with a 10 ns
+bound and no hold check. The asynchronous clock groups then cut every path from rst_n to the
+resets of the cmp domain (the window synchroniser and the count), so those nets had no bound at
+all (the hand session above, with and without the groups). rst_n now has an input delay against
+cmp too (-add_delay), and its eleven cmp-domain reset pins are held to the same 10 ns (0.77 ns
+at slow, without derate).

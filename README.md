@@ -129,7 +129,7 @@ parts not built yet. The `*.limits.toml` files are locked copies and are never e
 
 | configuration | kind | what it runs |
 |---|---|---|
-| `signoff/karbiquad.toml` | models | every bench of the filter at tt, ss_cold and ff_hot (30 mismatch samples where a row asks for them), the logic's self-checking bench and the abort run with the logic in d_cosim, and the planted faults |
+| `signoff/karbiquad.toml` | models | every bench of the filter at tt, ss_cold and ff_hot (30 mismatch samples where a row asks for them), the logic's self-checking bench, the logic through the stock OpenROAD flow (`flow/flow.sh`, two threads, about 2 minutes), the abort run with the logic in d_cosim, and the planted faults |
 | `signoff/yield.toml` | models | 30 mismatch samples trimmed on the loop's code at the two range-end crossings (no locked row) |
 | `signoff/kbq_vdba1.toml`, `signoff/kbq_vdba2.toml` | analog | DRC in both decks, LVS, extraction and the cell's stability row (four corners); kbq_vdba1's planted layout fault |
 | `signoff/kbq_outbuf.toml` | analog | DRC, LVS, extraction and the filtering row with the drawn driver |
