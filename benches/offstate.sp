@@ -43,5 +43,11 @@ echo "idd_na = $&idd_na"
 dc vp 0 1.62 0.09 vn 0 1.62 0.09
 let worst_na = vecmax(-1e9 * i(vddv))
 echo "idd_na = $&worst_na"
+* osc high with en low: the calibration oscillator must stay off too
+alterparam osc=1
+reset
+op
+let idd_osc_na = -1e9 * i(vdd)
+echo "idd_na = $&idd_osc_na"
 .endc
 .end

@@ -22,6 +22,10 @@ xr z2 vrz vss sky130_fd_pr__res_high_po w=0.35 l=224
 * OUTPUT DRIVER
 xout vdd vss z2 out nbias vcas kbq_outbuf
 
+* CALIBRATION OSCILLATOR
+* With osc high, a negative conductance at z2 and its amplitude loop on w1; idle otherwise.
+xosc vdd vss en osc pbias w1 w2 vref z2 kbq_osc
+
 * inn stays open because the bandpass connection drives one plate of C1
 
 * WIRE LOADS

@@ -510,3 +510,102 @@ A net held by a capacitor can only forward bias its junction with the charge tha
 and none of these nets reaches vdd through a switch, which was the latch-up hazard of the
 first form. Meeting 0.3 V needs a well that does not follow the supply down, or a clamp
 with a lower threshold than the kit's pfet_01v8 has at -20 C.
+
+Calibration oscillator (kbq_osc)
+--------------------------------
+
+kbq_osc gives z2 a conductance that its amplitude loop sets, so that with osc high the biquad
+oscillates at about its own f0. A gain stage from w1 against w1's mean feeds a full-wave
+detector of nfets in weak inversion, whose current against a level sets ctl through a loop
+filter, and ctl steers one pair's worth of tail current away from either a negative or a
+positive pair from w2 against vref, both mirrored into z2. The osc bench (``signoff sim
+signoff/karbiquad.toml osc --corner tt,ss_cold,ff_hot -j 1``, 2026-12-25, every drawn block
+extracted, osc rising after an operating point with osc low) gives:
+
+========  ====  ========  ==========  ==========  ======  ========  =====  =====  =======
+corner    code  start us  osc kHz     AC f0 kHz   ratio   error %   w1 mV  w2 mV  cal. uA
+========  ====  ========  ==========  ==========  ======  ========  =====  =====  =======
+tt        0     22.8      572.3       598.4       0.9563  -2.18     26.3   9.3    2.98
+tt        64    15.1      1375.9      1397.0      0.9849  +0.75     25.5   10.3   3.02
+tt        127   10.2      2079.1      2097.0      0.9915  +1.42     27.6   11.3   3.06
+ss_cold   0     19.6      467.7       488.1       0.9582  -1.98     21.6   7.7    2.42
+ss_cold   64    10.3      1141.4      1157.4      0.9861  +0.88     21.3   8.6    2.44
+ss_cold   127   9.9       1731.4      1747.3      0.9909  +1.36     23.3   9.6    2.47
+ff_hot    0     25.7      728.3       763.3       0.9542  -2.39     31.5   11.2   3.76
+ff_hot    64    18.7      1704.8      1732.9      0.9838  +0.63     30.4   12.2   3.80
+ff_hot    127   10.3      2548.5      2571.6      0.9910  +1.38     32.6   13.3   3.85
+========  ====  ========  ==========  ==========  ======  ========  =====  =====  =======
+
+The frequency is taken from w1's rising crossings of its mean over the last 15 us of a 60 us
+run, and the first and second halves of those cycles agree within 0.001 %. The start ends
+with the last cycle whose amplitude is more than 10 % from the settled one.
+
+The ratio follows the code and hardly the corner. The design ratio is the mean of the three
+codes at tt, 0.97756, kept as ``osc_ratio`` in benches/core.spice (first measured in the same
+bench at tt on the same day, with the same figures), and the tuning logic's target count over
+four periods of 32.768 kHz is 0.97756 x 1.000 MHz x 4 / 32768 Hz = 119.3. After it the
+frequency errs by -2.4 to +1.4 %, against the 1 % of the osc_frequency row, which stands on
+the pending list with osc_start.
+
+With osc low the cell leaves Q at the trimmed code within 0.1 % of before (trim bench at the
+three corners before and after the change: 2.0703 to 2.0719 at tt, 2.1379 to 2.1396 at
+ss_cold, 2.0058 to 2.0074 at ff_hot; f0 within 0.3 kHz, noise, THD and current unchanged).
+The supply rejection at f0 fell from 50.1, 50.1 and 50.5 dB to 43.0, 44.7 and 41.4 dB, still
+above the row's 30 dB.
+
+The failures met, each in hand runs of the whole filter at tt (loop code 64 unless named,
+osc rising at 2 us, 30 us transients) before the bench existed:
+
+1. The first form had only a negative pair with its tail held by a limit and a throttle
+   from the loop, and a detector of w1 alone. w1 grew from the 36 mV peak to peak that the
+   switching at osc's edge leaves to about 600 mV peak to peak within 9 us, and stayed there
+   with the tail cut off. The biquad in osc mode has a large-signal limit cycle of its own,
+   so the loop must never let the amplitude run away, not only bring it back.
+2. The detector's device in weak inversion sees 20 mV at w1 as about 0.4 n UT, and its mean
+   current grows as I0(A / n UT), only 4 % at that amplitude. A gain stage was added before
+   it, a pfet pair from w1 against w1's mean (1 MOhm into 1 pF) into resistor loads. At a
+   0.2 V level its single-ended gain was 1.6 at 1 MHz (AC run of the cell alone): the
+   pfets' gm/I is 17 /V in weak inversion, and the gain is the level times gm/I over two.
+   The loads now sit at 0.6 V with nfets detecting, three times the level; the stage's
+   gain was not measured again on its own.
+3. Without kbq_osc, the biquad in osc mode is damped by 2.14, 1.67 and 2.34 uS at z2 at
+   loop code 0 (tt, ss_cold, ff_hot), but by -0.10, -0.01 and -0.52 uS at code 127: the
+   VDBAs' lag at the high currents outweighs 1/R, and the oscillation grows with nothing
+   added (hand runs with kbq_osc left out, decay of w1 from 4 to 14 us after the rise). A
+   negative conductance alone cannot hold the top codes. The cell now has two equal pairs of
+   opposite sign and an nfet pair that steals one pair's tail current from one or the other.
+4. The steering's sink sat at 39 mV and passed 388 of its 600 nA, so the positive pair kept
+   a third of its current at the loop's negative end and code 0 did not start at tt (an
+   operating point with osc high). The steering's reference is now two diodes high.
+5. With ctl resting at vss (the whole negative pair at once) the top codes ran away to the
+   limit cycle of (1) before ctl crossed the steering's threshold. ctl now rests at vdd, the
+   damped end, and the detector, seeing no amplitude, brings it down, so the oscillation
+   approaches its amplitude from the damped side. With 0.5 MOhm and 0.3 pF in the loop
+   filter the envelope then swung between 20 and 150 mV peak to peak with a period of about
+   12 us at ff_hot, code 127; 4 MOhm and 1 pF damp it.
+6. In the first trim run after the change the bias did not start in the operating point at
+   ff_hot (v(ncore) 25 uV at code 0): the pass gate from pbias to the cell's gated copy of it
+   was minimum length and leaked from the copy, held at vdd while idle, into pbias. At l=1 the
+   bias starts at every code (an operating point of the 16 pin codes at ff_hot).
+
+Still open:
+
+- Frequency against code. The cycles of w1 through the start at tt show the frequency at
+  code 0 falling from 593.4 kHz at 9 mV peak to 572.3 kHz at 26 mV (ratio 0.992 to 0.956), at
+  code 64 from 1393 to 1376 kHz, and at code 127 not at all. At the loop's lowest currents the
+  VDBAs compress much earlier than at the code 8 of the 1 dB figures, so 20 mV at w1 is too
+  much there; at about 9 mV the three codes' ratios lie within about 0.6 %. The amplitude
+  should be near 10 mV, which needs a detector with more gain than the pfet stage gives at a
+  level that the nfet detector's headroom allows.
+- Start. 9.9 to 25.7 us, over 20 us at code 0 at tt and ff_hot, where the loop comes down
+  slowly from the damped side.
+- Current. 2.4 to 3.9 uA with osc high (ff_hot worst), against the 3 uA budget: each pair
+  and the steering sink take six pbias units, and the gain stage, its level, the steering
+  reference and the detector another eleven.
+- Supply rejection. Idle, the cell still moves the supply's path to out at f0 by about 7 dB.
+  A hand AC run at tt, code 8, with the supply alone driven shows out at 2.35 mV against 1.05
+  mV without the cell; removing the z2 devices, the w switches or the pbias pass gate changes
+  nothing, and resting w1s and w2s on vss rather than vref gives 1.54 mV. The rejection rests
+  on a cancellation between paths, which the cell's small couplings upset; not yet traced.
+- Mismatch of the detector and of the pairs' mirrors was not run, and the comparator that
+  will give the frequency to the logic is not in the bench yet.

@@ -1,0 +1,122 @@
+"""Calibration oscillator: with osc rising, its start, frequency, amplitudes and current; with osc
+low, the bandpass f0 by an AC fit at the same loop code."""
+
+import re
+
+import numpy as np
+
+from harness import (CORE_LEVEL, BenchError, alter_loop_code, check_bias, corner, echoed,
+                     filter_deck, filter_fit, main, run_ngspice)
+from karbiquad import read_raw
+
+CODES = (0, 64, 127)  # lowest, middle and top loop codes, loop_select high
+RISE = 2e-6  # osc rises here, after the operating point with osc low
+RUN = 60e-6  # after the rise: the start and the settled cycles
+SETTLED = 15e-6  # the last part of the run: frequency, amplitude and current
+STEP = 5e-9
+BAND = 0.1  # the start ends once every later cycle's amplitude is within 10 % of the settled one
+
+
+def design_ratio():
+    """Oscillation over AC f0 at tt, as benches/core.spice keeps it."""
+    match = re.search(r"^\.csparam osc_ratio=(\S+)$", CORE_LEVEL.read_text(), re.M)
+    if not match:
+        raise BenchError(f"{CORE_LEVEL} has no osc_ratio")
+    return float(match.group(1))
+
+
+def run(setup):
+    steps = []
+    for code in CODES:
+        steps += [alter_loop_code(code), "op", 'echo "ncore = $&v(xdut.xbias.ncore)"',
+                  "ac dec 40 100k 10meg", "write ac.raw v(out) v(srcp) v(srcn)",
+                  f"alterparam osc_rise={RISE}", "reset",
+                  f"tran {STEP} {RISE + RUN} 0 {STEP}", "write tran.raw v(xdut.w1) v(xdut.w2) i(vdd)",
+                  "alterparam osc_rise=1", "reset"]
+    deck = filter_deck("karbiquad calibration oscillator", setup, 0, "set appendwrite\n" + "\n".join(steps),
+                       loop_code=CODES[0], loop_select=1)
+    for name in ("ac", "tran"):
+        (setup["dir"] / f"{name}.raw").unlink(missing_ok=True)
+    log = run_ngspice(setup, "osc", deck, minutes=30)
+    for code, vcore in zip(CODES, echoed(log, "ncore")):
+        check_bias(vcore, f"loop code {code}")
+    acs = read_raw(setup["dir"] / "ac.raw")
+    trans = read_raw(setup["dir"] / "tran.raw")
+    if len(acs) != len(CODES) or len(trans) != len(CODES):
+        raise BenchError(f"wrote {len(acs)} AC and {len(trans)} transient plots of {len(CODES)}")
+    return acs, trans
+
+
+def cycles(t, v, mean):
+    """Times of the rising crossings of v through mean, and each cycle's half peak-to-peak."""
+    above = v > mean
+    k = np.nonzero(~above[:-1] & above[1:])[0]
+    times = t[k] + (mean - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    amplitudes = np.array([np.ptp(v[a:b + 1]) / 2 for a, b in zip(k[:-1], k[1:])])
+    return times, amplitudes
+
+
+def oscillation(plot, code):
+    t = plot.axis.real
+    w1, w2 = plot["v(xdut.w1)"].real, plot["v(xdut.w2)"].real
+    idd = -plot["i(vdd)"].real
+    end = t[-1]
+    late = t >= end - SETTLED
+    # Until the comparator (kbq_comp) is merged, the frequency comes from w1's rising crossings
+    # of its own mean over the settled part, not from the comparator's output.
+    mean1 = w1[late].mean()
+    times, amp1 = cycles(t[t >= RISE], w1[t >= RISE], mean1)
+    settled = times[:-1] >= end - SETTLED
+    if settled.sum() < 5:
+        raise BenchError(f"loop code {code}: w1 does not oscillate in the last {SETTLED * 1e6:.0f} us")
+    last = times[:-1][settled]
+    freq = (len(last) - 1) / (last[-1] - last[0])
+    # frequency of the second half of the settled cycles over the first half's
+    half = len(last) // 2
+    first = (half - 1) / (last[half - 1] - last[0])
+    second = (len(last) - 1 - half) / (last[-1] - last[half])
+    drift = (second / first - 1) * 100
+    amplitude1 = amp1[settled].mean()
+    # the start: the end of the last cycle after the rise whose amplitude lies outside the band
+    outside = np.nonzero(np.abs(amp1 / amplitude1 - 1) > BAND)[0]
+    start = (times[outside[-1] + 1] - RISE) if outside.size else times[0] - RISE
+    _, amp2 = cycles(t[late], w2[late], w2[late].mean())
+    before = (t > 0.2 * RISE) & (t < RISE)
+    current = np.trapezoid(idd[late], t[late]) / (t[late][-1] - t[late][0]) - idd[before].mean()
+    return {"freq": freq, "drift": drift, "start": start, "w1": amplitude1, "w2": amp2.mean(),
+            "current": current}
+
+
+def figures():
+    setup = corner()
+    ratio_design = design_ratio()
+    acs, trans = run(setup)
+    result = {}
+    for code, ac, tran in zip(CODES, acs, trans):
+        f0 = filter_fit(ac, f"loop code {code}").f0
+        osc = oscillation(tran, code)
+        osc["f0"] = f0
+        osc["ratio"] = osc["freq"] / f0
+        osc["error"] = (osc["freq"] / ratio_design / f0 - 1) * 100
+        result[code] = osc
+    worst_error = max((r["error"] for r in result.values()), key=abs)
+    yield "start_us", max(r["start"] for r in result.values()) * 1e6
+    yield "freq_error_pct", worst_error
+    yield "ratio", np.mean([r["ratio"] for r in result.values()])
+    yield "amplitude_w1_mv", max(r["w1"] for r in result.values()) * 1e3
+    yield "amplitude_w2_mv", max(r["w2"] for r in result.values()) * 1e3
+    yield "current_ua", max(r["current"] for r in result.values()) * 1e6
+    for code, r in result.items():
+        yield f"start_us_code{code}", r["start"] * 1e6
+        yield f"freq_khz_code{code}", r["freq"] / 1e3
+        yield f"f0_khz_code{code}", r["f0"] / 1e3
+        yield f"ratio_code{code}", r["ratio"]
+        yield f"freq_error_pct_code{code}", r["error"]
+        yield f"drift_pct_code{code}", r["drift"]
+        yield f"amplitude_w1_mv_code{code}", r["w1"] * 1e3
+        yield f"amplitude_w2_mv_code{code}", r["w2"] * 1e3
+        yield f"current_ua_code{code}", r["current"] * 1e6
+
+
+if __name__ == "__main__":
+    main(figures)
