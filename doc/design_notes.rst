@@ -607,5 +607,10 @@ Still open:
   mV without the cell; removing the z2 devices, the w switches or the pbias pass gate changes
   nothing, and resting w1s and w2s on vss rather than vref gives 1.54 mV. The rejection rests
   on a cancellation between paths, which the cell's small couplings upset; not yet traced.
+- Off current. The offstate bench at ff_hot (``signoff sim signoff/karbiquad.toml offstate
+  --corner ff_hot -j 1``, 2026-12-25) reads 1.08 nA with en and osc low and 4.75 nA with en
+  low and osc high, within the row's 10 nA. The cell's own run signal stays low in both; the
+  3.7 nA that osc high adds with en low was not traced (VDBA2's minimum-length osc inverter
+  also changes state with osc alone).
 - Mismatch of the detector and of the pairs' mirrors was not run, and the comparator that
   will give the frequency to the logic is not in the bench yet.
