@@ -14,7 +14,8 @@ RISE = 2e-6  # osc rises here, after the operating point with osc low
 RUN = 60e-6  # after the rise: the start and the settled cycles
 SETTLED = 15e-6  # the last part of the run: frequency, amplitude and current
 STEP = 5e-9
-BAND = 0.1  # the start ends once every later cycle's amplitude is within 10 % of the settled one
+START = 0.9  # the start ends at the first cycle of w1 with 90 % of the settled amplitude
+BAND = 0.1  # settling ends once every later cycle's amplitude is within 10 % of the settled one
 
 
 def design_ratio():
@@ -31,7 +32,7 @@ def run(setup):
         steps += [alter_loop_code(code), "op", 'echo "ncore = $&v(xdut.xbias.ncore)"',
                   "ac dec 40 100k 10meg", "write ac.raw v(out) v(srcp) v(srcn)",
                   f"alterparam osc_rise={RISE}", "reset",
-                  f"tran {STEP} {RISE + RUN} 0 {STEP}", "write tran.raw v(xdut.w1) v(xdut.w2) i(vdd)",
+                  f"tran {STEP} {RISE + RUN} 0 {STEP}", "write tran.raw v(xdut.w1) v(xdut.w2) v(xdut.cmp) i(vdd)",
                   "alterparam osc_rise=1", "reset"]
     deck = filter_deck("karbiquad calibration oscillator", setup, 0, "set appendwrite\n" + "\n".join(steps),
                        loop_code=CODES[0], loop_select=1)
@@ -62,14 +63,20 @@ def oscillation(plot, code):
     idd = -plot["i(vdd)"].real
     end = t[-1]
     late = t >= end - SETTLED
-    # Until the comparator (kbq_comp) is merged, the frequency comes from w1's rising crossings
-    # of its own mean over the settled part, not from the comparator's output.
+    # w1's cycles, from its rising crossings of its own mean, give the amplitude and the start;
+    # the frequency comes from the comparator's rising edges over the settled part, as the
+    # tuning logic counts them.
     mean1 = w1[late].mean()
     times, amp1 = cycles(t[t >= RISE], w1[t >= RISE], mean1)
     settled = times[:-1] >= end - SETTLED
     if settled.sum() < 5:
         raise BenchError(f"loop code {code}: w1 does not oscillate in the last {SETTLED * 1e6:.0f} us")
-    last = times[:-1][settled]
+    cmp = plot["v(xdut.cmp)"].real
+    half_supply = 0.5 * (cmp.max() + cmp.min())
+    edges, _ = cycles(t, cmp, half_supply)
+    last = edges[edges >= end - SETTLED]
+    if len(last) < 5:
+        raise BenchError(f"loop code {code}: cmp gave {len(last)} edges in the last {SETTLED * 1e6:.0f} us")
     freq = (len(last) - 1) / (last[-1] - last[0])
     # frequency of the second half of the settled cycles over the first half's
     half = len(last) // 2
@@ -77,14 +84,22 @@ def oscillation(plot, code):
     second = (len(last) - 1 - half) / (last[-1] - last[half])
     drift = (second / first - 1) * 100
     amplitude1 = amp1[settled].mean()
-    # the start: the end of the last cycle after the rise whose amplitude lies outside the band
+    # the start: the end of the first cycle after the rise with 90 % of the settled amplitude
+    grown = np.nonzero(amp1 >= START * amplitude1)[0]
+    start = times[grown[0] + 1] - RISE
+    # settling: the end of the last cycle whose amplitude lies outside the band
     outside = np.nonzero(np.abs(amp1 / amplitude1 - 1) > BAND)[0]
-    start = (times[outside[-1] + 1] - RISE) if outside.size else times[0] - RISE
+    settle = (times[outside[-1] + 1] - RISE) if outside.size else times[0] - RISE
+    # cmp's rising edges in each of w1's cycles after the start
+    counts = [np.count_nonzero((edges >= a) & (edges < b))
+              for a, b in zip(times[:-1], times[1:]) if a >= RISE + start]
+    if not counts:
+        raise BenchError(f"loop code {code}: no whole cycle of w1 after the start")
     _, amp2 = cycles(t[late], w2[late], w2[late].mean())
     before = (t > 0.2 * RISE) & (t < RISE)
     current = np.trapezoid(idd[late], t[late]) / (t[late][-1] - t[late][0]) - idd[before].mean()
-    return {"freq": freq, "drift": drift, "start": start, "w1": amplitude1, "w2": amp2.mean(),
-            "current": current}
+    return {"freq": freq, "drift": drift, "start": start, "settle": settle, "w1": amplitude1, "w2": amp2.mean(),
+            "current": current, "edges_min": min(counts), "edges_max": max(counts)}
 
 
 def figures():
@@ -101,13 +116,17 @@ def figures():
         result[code] = osc
     worst_error = max((r["error"] for r in result.values()), key=abs)
     yield "start_us", max(r["start"] for r in result.values()) * 1e6
+    yield "settle_us", max(r["settle"] for r in result.values()) * 1e6
     yield "freq_error_pct", worst_error
     yield "ratio", np.mean([r["ratio"] for r in result.values()])
     yield "amplitude_w1_mv", max(r["w1"] for r in result.values()) * 1e3
     yield "amplitude_w2_mv", max(r["w2"] for r in result.values()) * 1e3
     yield "current_ua", max(r["current"] for r in result.values()) * 1e6
+    yield "edges_min", min(r["edges_min"] for r in result.values())
+    yield "edges_max", max(r["edges_max"] for r in result.values())
     for code, r in result.items():
         yield f"start_us_code{code}", r["start"] * 1e6
+        yield f"settle_us_code{code}", r["settle"] * 1e6
         yield f"freq_khz_code{code}", r["freq"] / 1e3
         yield f"f0_khz_code{code}", r["f0"] / 1e3
         yield f"ratio_code{code}", r["ratio"]

@@ -25,7 +25,7 @@ vcm cm 0 0.9
 xmix cm cm inp inn kbq_mixer
 
 * FILTER AND LOAD
-xdut vdd 0 en code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 osc inp inn out karbiquad
+xdut vdd 0 en code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 osc cmp inp inn out karbiquad
 cload out 0 1p
 
 * The bias's boost switches within a few ns between long steps, where trapezoidal

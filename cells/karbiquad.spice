@@ -2,7 +2,7 @@
 * blocks here. Pins get their load from the bench. A drawn block carries none: its extracted
 * netlist brings its own.
 
-.subckt karbiquad vdd vss en code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 osc inp inn out
+.subckt karbiquad vdd vss en code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 osc cmp inp inn out
 
 * BIAS AND TUNING
 xbias vdd vss en pbias nbias vref vrz vcas well kbq_bias
@@ -25,6 +25,8 @@ xout vdd vss z2 out nbias vcas kbq_outbuf
 * CALIBRATION OSCILLATOR
 * With osc high, a negative conductance at z2 and its amplitude loop on w1; idle otherwise.
 xosc vdd vss en osc pbias w1 w2 vref z2 kbq_osc
+* With osc high, w1 squared against vref for the tuning logic; out held low otherwise.
+xcomp vdd vss w1 vref pbias en osc cmp kbq_comp
 
 * inn stays open because the bandpass connection drives one plate of C1
 
@@ -52,5 +54,6 @@ cw_loop4 loop4 vss 5f
 cw_loop5 loop5 vss 5f
 cw_loop6 loop6 vss 5f
 cw_osc osc vss 5f
+cw_cmp cmp vss 5f
 
 .ends karbiquad

@@ -27,13 +27,19 @@ xpb_off pb run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 
 cw_pb pb vss 2f
 
 * INPUT SWITCHES
-* nfets at the w level, as VDBA2's calibration switches; idle, the gates rest at vref
+* nfets at the w level, as VDBA2's calibration switches. Idle, the pairs' gates rest at vss
+* rather than at vref: the pairs' sources and wells float when idle, and through their gates
+* they carried the supply into vref and took the filter's supply rejection at f0 from 50 to
+* 41 dB at ff_hot (design notes).
 xw2_switch w2s run w2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xw2_rest w2s runb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xw2_rest w2s runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xw1_switch w1s run w1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xw1_rest w1s runb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xw1_rest w1s runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xvref_switch vrefs run vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xvref_rest vrefs runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 cw_w2s w2s vss 2f
 cw_w1s w1s vss 2f
+cw_vrefs vrefs vss 2f
 
 * CONDUCTANCE AT Z2
 * In osc mode the biquad alone is damped by up to 2.3 uS at z2 at loop code 0, but grows by up
@@ -49,7 +55,7 @@ xneg_source4 negsrc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 p
 xneg_source5 negsrc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xneg_source6 negsrc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xneg_signal da w2s negsrc negsrc sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xneg_reference db vref negsrc negsrc sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xneg_reference db vrefs negsrc negsrc sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 cw_negsrc negsrc vss 2f
 * positive pair, drains crossed
 xpos_source1 possrc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -59,7 +65,7 @@ xpos_source4 possrc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 p
 xpos_source5 possrc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpos_source6 possrc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpos_signal db w2s possrc possrc sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xpos_reference da vref possrc possrc sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xpos_reference da vrefs possrc possrc sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 cw_possrc possrc vss 2f
 * steering: ctl high steals from the negative pair, low from the positive one, against
 * steerref; each pair and the sink take six units
@@ -87,7 +93,11 @@ xz2_sink z2 da vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 p
 xdb_diode db db vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xdb_mirror po db vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpo_diode po po vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xz2_source z2 po vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* The source reaches z2 through an nfet switch, so that idle z2 sees no junction in a well
+* at vdd and no gate at vdd.
+xz2_source z2src po vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xz2_switch z2 run z2src vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+cw_z2src z2src vss 2f
 * idle, the output devices' gates sit at their rails
 xda_off da runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xdb_off db runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -26,10 +26,10 @@
 // A cal that rises during a calibration is ignored.
 module kbq_tune #(
     // Target count: four clk periods (122.07 us) times the oscillation frequency that belongs
-    // to a bandpass f0 of 1.000 MHz. The oscillation runs about 1.2 % below the bandpass f0
-    // (the oscillation-to-f0 ratio, about 0.988), so the target is 121 counts, not 122. The
-    // ratio is measured by the oscillator's bench and this value is set from it.
-    parameter int unsigned TARGET = 121,
+    // to a bandpass f0 of 1.000 MHz. The oscillation runs below the bandpass f0: the design
+    // ratio of oscillation to AC f0, 0.97756 (benches/core.spice, measured by the osc bench at
+    // tt), gives 0.97756 x 122.07 = 119.3, so the target is 119 counts, not 122.
+    parameter int unsigned TARGET = 119,
     // Floor: a window below 61 counts (0.5 MHz) aborts the calibration.
     parameter int unsigned FLOOR = 61
 ) (
