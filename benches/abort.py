@@ -3,10 +3,10 @@
 The whole filter is transistors and the logic runs in d_cosim (benches/cosim.py). The run:
 
     0 to 10 us      supply ramp; en rises with it
-    20 us           rst_n rises (released on the second clk edge after it)
-    100 us          cal rises; osc rises at the sixth clk edge (183.1 us), the first window
-                    opens one clk period later (213.6 us) and would close at 335.7 us
-    260 to 261 us   en low for 1 us, between the clk edges at 244.1 and 274.7 us
+    20 us           rst_n rises (released on the second clk edge after it, 76.3 us)
+    110 us          cal rises; osc rises at 198.4 us, the first window opens one clk period
+                    later (228.9 us) and would close at 351.0 us
+    275 to 276 us   en low for 1 us, between the clk edges at 259.4 and 289.9 us
 
 The plan's abort: the pulse sets the abort flag at once, the flag reaches clk through its
 synchroniser, and osc falls with done low and the loop code back at the code that was valid
@@ -20,8 +20,8 @@ import numpy as np
 from cosim import CAL_S, RESET_CODE, crossings, level, loop_code, simulate
 from harness import check_bias, corner, main
 
-PULSE_S = (260e-6, 261e-6)
-STOP_S = 400e-6
+PULSE_S = (275e-6, 276e-6)
+STOP_S = 420e-6
 
 
 def body():

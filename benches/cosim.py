@@ -4,9 +4,12 @@ abort and tune benches.
 The filter is transistors. kbq_tune (rtl/kbq_tune.sv, compiled by Icarus into the run folder)
 runs in d_cosim; its outputs reach osc, loop_select and loop0 to loop6 through the bench's pin
 drivers, and the comparator's cmp enters through an adc_bridge whose delay is set. clk is
-32.768 kHz from a pin driver with real edges. en rises with the supply ramp (0 to 10 us),
-rst_n at 20 us (released on the second clk edge after it) and cal at 100 us; osc then rises at
-the sixth clk edge, 183.1 us.
+32.768 kHz from a pin driver with real edges, its first rising edge at 15.3 us. en rises with
+the supply ramp (0 to 10 us) and rst_n at 20 us, after one clk edge with it low, so that the
+logic's flops are reset in simulation as in the part; the reset is released on the second clk
+edge after it (76.3 us). cal rises at 110 us, after the cal synchroniser, which is reset high,
+has seen it low on the edge at 106.8 us (a cal that is already high then starts nothing);
+osc rises at 198.4 us.
 """
 
 import subprocess
@@ -19,7 +22,7 @@ from karbiquad.rawfile import RawFileError
 
 CLK_HZ = 32768.0
 RST_S = 20e-6
-CAL_S = 100e-6
+CAL_S = 110e-6
 RESET_CODE = 32      # pin code 8: 12 + 32/4 = 20 LSB
 # the logic's ports in the order of its module, as d_cosim maps them: inputs, then outputs,
 # a bus most significant bit first

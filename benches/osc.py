@@ -14,7 +14,7 @@ RISE = 2e-6  # osc rises here, after the operating point with osc low
 RUN = 60e-6  # after the rise: the start and the settled cycles
 SETTLED = 15e-6  # the last part of the run: frequency, amplitude and current
 STEP = 5e-9
-START = 0.9  # the start ends at the first cycle of w1 with 90 % of the settled amplitude
+START = 0.9  # the start ends once every later cycle of w1 has 90 % of the settled amplitude
 BAND = 0.1  # settling ends once every later cycle's amplitude is within 10 % of the settled one
 
 
@@ -32,7 +32,7 @@ def run(setup):
         steps += [alter_loop_code(code), "op", 'echo "ncore = $&v(xdut.xbias.ncore)"',
                   "ac dec 40 100k 10meg", "write ac.raw v(out) v(srcp) v(srcn)",
                   f"alterparam osc_rise={RISE}", "reset",
-                  f"tran {STEP} {RISE + RUN} 0 {STEP}", "write tran.raw v(xdut.w1) v(xdut.w2) v(xdut.cmp) i(vdd)",
+                  f"tran {STEP} {RISE + RUN} 0 {STEP}", "write tran.raw v(xdut.w1) v(xdut.w2) v(cmp) i(vdd)",
                   "alterparam osc_rise=1", "reset"]
     deck = filter_deck("karbiquad calibration oscillator", setup, 0, "set appendwrite\n" + "\n".join(steps),
                        loop_code=CODES[0], loop_select=1)
@@ -71,7 +71,7 @@ def oscillation(plot, code):
     settled = times[:-1] >= end - SETTLED
     if settled.sum() < 5:
         raise BenchError(f"loop code {code}: w1 does not oscillate in the last {SETTLED * 1e6:.0f} us")
-    cmp = plot["v(xdut.cmp)"].real
+    cmp = plot["v(cmp)"].real
     half_supply = 0.5 * (cmp.max() + cmp.min())
     edges, _ = cycles(t, cmp, half_supply)
     last = edges[edges >= end - SETTLED]
@@ -84,22 +84,27 @@ def oscillation(plot, code):
     second = (len(last) - 1 - half) / (last[-1] - last[half])
     drift = (second / first - 1) * 100
     amplitude1 = amp1[settled].mean()
-    # the start: the end of the first cycle after the rise with 90 % of the settled amplitude
-    grown = np.nonzero(amp1 >= START * amplitude1)[0]
-    start = times[grown[0] + 1] - RISE
+    # the start: the end of the last cycle below 90 % of the settled amplitude, so that the kick
+    # of the switches when osc rises does not count as a start
+    below = np.nonzero(amp1 < START * amplitude1)[0]
+    start = (times[below[-1] + 1] - RISE) if below.size else times[0] - RISE
     # settling: the end of the last cycle whose amplitude lies outside the band
     outside = np.nonzero(np.abs(amp1 / amplitude1 - 1) > BAND)[0]
     settle = (times[outside[-1] + 1] - RISE) if outside.size else times[0] - RISE
-    # cmp's rising edges in each of w1's cycles after the start
-    counts = [np.count_nonzero((edges >= a) & (edges < b))
-              for a, b in zip(times[:-1], times[1:]) if a >= RISE + start]
-    if not counts:
-        raise BenchError(f"loop code {code}: no whole cycle of w1 after the start")
+    # Edges a cycle after the start, from the intervals between cmp's rising edges against the
+    # settled period: an interval under half a period means a second edge in a cycle, one over
+    # one and a half periods a cycle without an edge. (Counting edges between w1's own
+    # crossings would split cycles wrongly while the comparator's delay moves.)
+    intervals = np.diff(edges[edges >= RISE + start]) * freq
+    if len(intervals) < 5:
+        raise BenchError(f"loop code {code}: fewer than five cmp edges after the start")
+    counts = [0 if intervals.max() > 1.5 else 1, 2 if intervals.min() < 0.5 else 1]
     _, amp2 = cycles(t[late], w2[late], w2[late].mean())
     before = (t > 0.2 * RISE) & (t < RISE)
     current = np.trapezoid(idd[late], t[late]) / (t[late][-1] - t[late][0]) - idd[before].mean()
     return {"freq": freq, "drift": drift, "start": start, "settle": settle, "w1": amplitude1, "w2": amp2.mean(),
-            "current": current, "edges_min": min(counts), "edges_max": max(counts)}
+            "current": current, "edges_min": min(counts), "edges_max": max(counts),
+            "interval_min": intervals.min(), "interval_max": intervals.max()}
 
 
 def figures():
@@ -135,6 +140,8 @@ def figures():
         yield f"amplitude_w1_mv_code{code}", r["w1"] * 1e3
         yield f"amplitude_w2_mv_code{code}", r["w2"] * 1e3
         yield f"current_ua_code{code}", r["current"] * 1e6
+        yield f"interval_min_periods_code{code}", r["interval_min"]
+        yield f"interval_max_periods_code{code}", r["interval_max"]
 
 
 if __name__ == "__main__":

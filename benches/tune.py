@@ -2,8 +2,8 @@
 that the loop chose.
 
 The whole filter is transistors and the logic runs in d_cosim (benches/cosim.py), with auto
-high. After the supply ramp, reset and a cal pulse at 100 us, the logic searches the loop
-code over seven windows and raises done about 1.31 ms after osc rose. The loop code is read
+high. After the supply ramp, reset and cal rising at 110 us, osc rises at 198.4 us, the logic
+searches the loop code over seven windows and raises done about 1.31 ms after osc rose. The loop code is read
 from the logic's outputs at the end of that run, and an AC run of the filter at that code, with
 kbq_dac on the loop's code, fits the bandpass f0 (tune_f0).
 

@@ -27,10 +27,10 @@ xpb_off pb run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 
 cw_pb pb vss 2f
 
 * INPUT SWITCHES
-* nfets at the w level, as VDBA2's calibration switches. Idle, the pairs' gates rest at vss
-* rather than at vref: the pairs' sources and wells float when idle, and through their gates
-* they carried the supply into vref and took the filter's supply rejection at f0 from 50 to
-* 41 dB at ff_hot (design notes).
+* nfets at the w level, as VDBA2's calibration switches. Idle, the pairs' gates rest at vss,
+* reference side included, and not at vref: the pairs' sources and wells float when idle,
+* and with the gates at vref the filter's supply rejection at f0 fell from 50 to 41 dB at
+* ff_hot (design notes).
 xw2_switch w2s run w2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xw2_rest w2s runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xw1_switch w1s run w1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -93,11 +93,7 @@ xz2_sink z2 da vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 p
 xdb_diode db db vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xdb_mirror po db vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpo_diode po po vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* The source reaches z2 through an nfet switch, so that idle z2 sees no junction in a well
-* at vdd and no gate at vdd.
-xz2_source z2src po vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xz2_switch z2 run z2src vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-cw_z2src z2src vss 2f
+xz2_source z2 po vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * idle, the output devices' gates sit at their rails
 xda_off da runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xdb_off db runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

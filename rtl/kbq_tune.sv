@@ -27,8 +27,8 @@
 module kbq_tune #(
     // Target count: four clk periods (122.07 us) times the oscillation frequency that belongs
     // to a bandpass f0 of 1.000 MHz. The oscillation runs below the bandpass f0: the design
-    // ratio of oscillation to AC f0, 0.97756 (benches/core.spice, measured by the osc bench at
-    // tt), gives 0.97756 x 122.07 = 119.3, so the target is 119 counts, not 122.
+    // ratio of oscillation to AC f0, 0.97817 (benches/core.spice, measured by the osc bench at
+    // tt), gives 0.97817 x 122.07 = 119.4, so the target is 119 counts, not 122.
     parameter int unsigned TARGET = 119,
     // Floor: a window below 61 counts (0.5 MHz) aborts the calibration.
     parameter int unsigned FLOOR = 61

@@ -7,7 +7,7 @@
 // loop_select is low): f0 = f0(pin code 8) (I / I8)^alpha. f0 at pin code 8 and alpha come
 // from f0 at pin codes 0 and 15 in the trim record of tt and the seven crossings; mismatch
 // moves f0 by a factor with a sigma of 5 %, and every DAC source has its own error. The
-// oscillation runs at 0.97756 of the bandpass f0 (the design ratio), and cmp stops while osc
+// oscillation runs at 0.97817 of the bandpass f0 (the design ratio), and cmp stops while osc
 // or en is low.
 //
 // Checks: the chosen code's f0 lies within half the local step plus one count of the f0 that
@@ -19,7 +19,7 @@ module kbq_tune_tb;
 
   localparam real TCLK_NS = 1.0e9 / 32768.0;
   localparam real WINDOW_S = 4.0 / 32768.0;
-  localparam real RATIO = 0.97756;        // oscillation over bandpass f0, the design ratio
+  localparam real RATIO = 0.97817;        // oscillation over bandpass f0, the design ratio
   localparam real STEP_NS = 5.0;          // time step of the oscillator's phase
   localparam int  RANDOM_CASES = 64;
   localparam int  ABORT_KINDS = 10;
