@@ -621,6 +621,23 @@ the farther of the two codes (10), a second cal that restarts the search (2), re
 (2), an abort that keeps the trial code (9), done not reset (13 unknown outputs) and a bit kept
 on the wrong side of the comparison (90), which is the planted fault tune_keep.
 
+The logic with transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The abort bench (benches/abort.py, the whole filter with kbq_tune in d_cosim) first raised
+rst_n at 20 us and cal at 100 us, and osc never rose (``signoff sim signoff/karbiquad.toml
+abort``, 2026-12-25, every corner). Its clk's first edge falls at 15.3 us, so the reset was
+released on the edge at 76.3 us, and the cal synchroniser, which is reset high so that a cal
+held high through reset starts nothing, first sampled cal at 106.8 us, when it was already
+high: the logic saw no rising edge. That is the logic as designed; the bench now raises cal at
+110 us, and the README says that cal must rise at least three clk periods after rst_n. An
+Icarus run of the RTL alone with the bench's timing showed the same (osc stayed low), and with
+rst_n rising before the first clk edge every output stayed x: a reset that is low from time
+zero gives Icarus no negative edge, so the bench holds rst_n low over one clk edge, as the
+part's power-on reset would. With those timings the abort bench at tt gives osc rising at
+198.4 us, 96 edges of cmp before the 1 us en pulse at 275 us, osc falling 76 us after the
+pulse, done low and loop code 32 (failures 0).
+
 kbq_comp, the calibration comparator
 ------------------------------------
 
@@ -884,3 +901,45 @@ Still open:
   also changes state with osc alone).
 - Mismatch of the detector and of the pairs' mirrors was not run, and the comparator that
   will give the frequency to the logic is not in the bench yet.
+
+With the comparator in the filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+kbq_comp now squares w1 in the filter, and the osc bench takes the frequency from cmp's
+rising edges, as the logic counts them. Each item below was run with ``signoff sim
+signoff/karbiquad.toml BENCH --corner C -j 1`` on 2026-12-25:
+
+1. Supply rejection. Resting the pairs' w inputs on vss and giving their reference side a
+   switched copy of vref, itself resting on vss, took the trim bench's rejection at f0 back
+   to 52.0, 52.4 and 51.9 dB (tt, ss_cold, ff_hot; with the item below in place) from the
+   43.0, 44.7 and 41.4 dB above, and Q moved by under 0.2 %. Without the item below, ff_hot
+   reads 56.5 dB.
+2. The positive pair's source reached z2 through an nfet switch, so that idle z2 would see no
+   junction at vdd. At ss_cold the filter then did not oscillate at any code (w1 flat, cmp
+   held at vdd): the nfet at the z level, 0.86 V, has too little gate drive at 1.62 V and
+   -20 C, which is why the plan leaves R unswitched. The switch was removed.
+3. A lower amplitude: the detector's mirror into ctl at three halves instead of two thirds,
+   which holds 12 to 16 mV at w1. The ratio at code 0 stayed at 0.956 (ss_cold) and 0.951
+   (ff_hot), the start grew to 28 and 37 us, and at tt, code 0, cmp gave fewer than five
+   edges after the start. So the low ratio at the low codes is not the VDBAs' compression.
+   Reverted to two thirds.
+4. Counting cmp's edges between w1's own crossings showed cycles with none and with five
+   edges while the comparator's 180 ns delay moved against w1's crossings during the start.
+   The bench now judges the intervals between cmp's rising edges against the settled
+   period: under half a period is a second edge in a cycle, over one and a half a missing
+   one. No interval after the start falls outside 0.73 to 1.05 periods.
+5. The start was first the first cycle with 90 % of the settled amplitude, which the kick
+   of the switches at osc's edge reaches within a cycle. It is now the end of the last cycle
+   below 90 %.
+
+Still open besides: the cell's megohm resistors (w1's mean, the gain stage's loads and
+level, the loop filter's zero) are res_xhigh_po, which ngspice simulates without its
+temperature coefficient and which has given false operating points of hundreds of volts on
+this kit. The same values in res_high_po would be about seven times as long. No run here
+showed a false operating point, but none looked for one either.
+
+The design ratio, measured again from cmp's edges at tt, is 0.97817 (0.9581, 0.9855 and
+0.9909 at codes 0, 64 and 127), and the logic's target stays at 119 counts. The osc_start,
+osc_frequency and comp_delay rows stand on the pending list with the figures of the CI run in
+the README. The calibration-only current, now with the comparator, is 3.1 to 5.0 uA against
+the 3 uA budget (printed).

@@ -9,8 +9,9 @@ built. R12 to R15 come from a review of the first cut's corners, benches and cro
 changed a bench, a configuration or a cell.
 
 R16 to R23 come from the review of the plan for on-chip tuning: the calibration oscillator, the
-tuning logic and the repairs before them. Most of them are covered by parts that are not built
-yet, and their rows say so. R24 to R31 come from two reviews of the supply rejection repairs,
+tuning logic and the repairs before them. The calibration oscillator, the comparator and the
+tuning logic with its bench and flow are built; the closed-loop run of tune_f0 (R17) is
+built as a bench but not yet run in CI, and its row says so. R24 to R31 come from two reviews of the supply rejection repairs,
 each made by a reviewer who had only the specification and the plan of the change, before the
 change was built into the cells. The first reviewed a reference level from five bias units
 with one bypass (R24 to R27), the second the form that was built, with the cascodes and the
@@ -156,8 +157,10 @@ rest by hand.
      - serious
      - a slow amplitude loop on the oscillator's tail holds w1 at 20 mV peak; the comparator
        squares w1
-     - not built yet: the osc bench (amplitude at w1, oscillation against AC f0 at the lowest,
-       middle and top loop codes, every corner) comes with the calibration oscillator
+     - osc bench (amplitude at w1 and w2, oscillation against AC f0 at loop codes 0, 64 and
+       127, every corner; osc_start and osc_frequency rows). The loop holds 21 to 33 mV at w1,
+       not 20, and the osc_frequency row stands on the pending list (design notes,
+       "Calibration oscillator")
    * - R17
      - Switching VDBA2's n input to vref removes VDBA2's lag from z2, so the oscillation runs
        1.05 to 1.4 % below the bandpass f0; with half a 2.5 % step and one count the loop's f0
@@ -165,8 +168,9 @@ rest by hand.
      - serious
      - the target count comes from the ratio of oscillation to AC f0 measured at tt (about 121,
        not 122), and the ratio is printed at every corner
-     - not built yet: the osc bench (ratio at every corner) and the tune bench (tune_f0 at
-       every corner)
+     - osc bench (ratio per code and corner; the design ratio 0.97817 in benches/core.spice
+       gives a target count of 119); the tune bench (benches/tune.py, one whole calibration
+       with the logic in d_cosim) is built but not yet in CI, and tune_f0 stays pending
    * - R18
      - vref alone cannot give 30 dB of supply rejection: with the vref path removed the other
        paths still give between -38.7 and -24.2 dB at the output at 1 MHz.
@@ -179,35 +183,38 @@ rest by hand.
      - serious
      - the tuning logic drives the mux select as auto or calibrating; kbq_dac takes the select
        as its own pin (loop_select)
-     - not built yet: the logic bench's sequence with auto low; the dac bench shows the select
-       choosing between the pins and the loop bits
+     - logic bench (a calibration with auto low and the pins at code 4 searches the loop's
+       code); the dac bench shows the select choosing between the pins and the loop bits
    * - R20
      - en falls during a calibration, or the oscillator does not start: the count freezes, every
        later window reads low, and done rises near the top code.
      - serious
      - en synchronised into the clk domain; abort on en low, a count below 61 or a window that
        does not close, keeping the previous code with done and osc low
-     - not built yet: the logic bench (each abort case)
+     - logic bench (ten kinds of abort, each between two good calibrations: en held low, a
+       short en pulse, cmp stopped or slow, a window that does not open or close, rst_n)
    * - R21
      - A reset to the middle of the loop code (28 LSB) puts f0 at 1.42 MHz at tt, so auto high
        before the first calibration leaves the filter off frequency.
      - moderate
      - the reset code equals pin code 8 (loop code 32, 20 LSB)
-     - not built yet: the logic bench's reset test; the dac bench prints that loop code 4c gives
-       the current of pin code c
+     - logic bench (reset test: loop code 32 and every output known after reset, logic_reset
+       row); the dac bench prints that loop code 4c gives the current of pin code c
    * - R22
      - A separate neighbour window can return the upper code on a non-monotonic step while a
        lower code is nearer, so a check of "nearest" fails on its own planted case.
      - moderate
      - keep the two straddling counts already measured; the bench checks an error of at most
        half the local step plus one count
-     - not built yet: the logic bench
+     - logic bench (64 drawn parts and a non-monotonic step at loop code 63 to 64, logic_bench
+       row)
    * - R23
      - The 20 us settle rounds up to one clk period and the hand-back takes another, so nine
        windows take 1.65 ms, a fifth longer than planned for the longest ngspice run.
      - moderate
      - seven windows with R22's reuse, 1.28 ms
-     - not built yet: the tune bench's run time, recorded in the README
+     - logic bench (calibration time 1312 us: a window's close is checked one clk edge later
+       than planned, 43 periods); the tune bench's run time is recorded in the design notes
    * - R24
      - Supply rejection stays below 30 dB at ss_cold (28.6 dB) with vref from the bias: the
        VDBA2 follower's drain path alone is -37.7 dB at the output, and the quads' n-well paths
@@ -302,8 +309,10 @@ rest by hand.
        the 61-count floor does not catch, so the search takes a bit the wrong way.
      - serious
      - en low sets an abort flag asynchronously, cleared by the next cal
-     - not built yet: the logic bench and a self-calibrating run with such a pulse come with
-       the tuning logic
+     - logic bench (a 1 us en pulse between two clk edges inside a window); abort bench
+       (the whole filter in transistors with kbq_tune in d_cosim, a 1 us en pulse inside the
+       first window at tt: osc falls, done stays low and the loop code returns to 32; abort_en
+       row)
    * - R35
      - CI would pass 30 minutes, because the configurations ran one after another, each on
        three cores, and the new block configurations and the calibrating run add to the sum.
@@ -319,7 +328,9 @@ rest by hand.
      - vdba2_stability also at ff, res and cap high, -20 C; the filter's Q rows simulate
        every drawn leaf extracted; for the driver and the DAC, DRC and LVS are the layout
        checks
-     - kbq_vdba2 configuration (four corners); karbiquad q_trimmed and q_mismatch
+     - kbq_vdba2 configuration (four corners); karbiquad q_trimmed and q_mismatch with the four
+       cells extracted; Q at the trimmed code before and after drawing VDBA2 at every corner
+       in the design notes ("Q with every drawn block extracted"), which set R at 200 kOhm
    * - R37
      - A block configuration that takes the rest of the filter from schematics simulates every
        other drawn block bare, because a drawn block's schematic has lost its wire loads.
@@ -333,4 +344,5 @@ rest by hand.
      - minor
      - the driver's follower sits at the cell's left edge, drawn like VDBA2's follower, to face
        it in the macro
-     - not built yet: the macro's extracted offset run
+     - kbq_outbuf drawn so (layout/kbq_outbuf.py, its follower at the left edge); the macro's
+       extracted offset run is not built yet

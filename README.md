@@ -8,20 +8,26 @@ an NMOS source follower. A constant-gm bias makes gm follow 1/R, so f0 follows 1
 depends on ratios. A 4-bit code trims the remaining RC spread through a current DAC, which also
 takes a 7-bit code of finer steps and wider range for an on-chip tuning loop. vref comes from
 the bias rather than from vdd, and the input quads sit in an n-well of their own that is
-filtered from vdd, so that the supply reaches the output 47 dB below the signal at f0.
+filtered from vdd, so that the supply reaches the output about 50 dB below the signal at f0.
+For calibration the biquad itself oscillates at its own f0: with `osc` high VDBA2's n input
+moves from w2 to vref, kbq_osc cancels the damping at z2 under an amplitude loop, and kbq_comp
+squares w1. The tuning logic kbq_tune (SystemVerilog) counts those cycles against a 32.768 kHz
+reference and sets the loop code by a successive-approximation search. VDBA1, VDBA2, the
+output driver and the DAC are drawn, and every bench simulates their extraction.
 
 ```
-             inp --5k-- C1 bottom plate               en   code[3:0]
-                           |                          |       |
-                           C1                     +------+ +-----+
-  vref --p [VDBA1] z1 -----+                      | bias |-| DAC |-- ib1 -> VDBA1
-       +--n        w1 --+                         +------+ +-----+-- ib2 -> VDBA2
-       |                |                     vref vrz nbias vcas well
-       |       +--------+
-       |       +--p [VDBA2] z2 ---+---- C2 -- vss
-       +-------+--n        w2     +---- R --- vrz
-       |                   |      +---- [output driver] -- out (1 pF)
-       +-------------------+
+             inp --5k-- C1 bottom plate               en   code[3:0]   loop_select, loop[6:0]
+                           |                          |       |          |
+                           C1                     +------+ +---------------+
+  vref --p [VDBA1] z1 -----+                      | bias |-|      DAC      |-- ib1 -> VDBA1
+       +--n        w1 --+------------+            +------+ +---------------+-- ib2 -> VDBA2
+       |                |            |         vref vrz nbias vcas well
+       |       +--------+       [kbq_comp] -- cmp --------> kbq_tune (clk, rst_n, cal, auto, done)
+       |       +--p [VDBA2] z2 ---+---- C2 -- vss                 |
+       |   w2 -+--n (vref while   +---- R --- vrz                 +-- osc, loop_select, loop[6:0]
+       |       |     osc is high) +---- [kbq_osc] (w1, w2; osc)
+       |       |           |      +---- [output driver] -- out (1 pF)
+       +-------+-----------+
              inn --5k-- (left open by the bandpass connection)
 ```
 
