@@ -36,8 +36,12 @@ vz1 z1 0 dc 0.9 ac 0
 * VDBA2: p on w1 through vp2, n on w2 through vn2, z held by vz2
 vp2 p2 w1 dc 0 ac 0
 vn2 n2 w2 dc 0 ac 0
-xvdba2 vdd 0 p2 n2 z2 w2 ib2 nbias en vcas well vref 0 kbq_vdba2
+xvdba2 vdd 0 p2 n2 z2 w2 ib2 nbias en vcas well vref osc kbq_vdba2
 vz2 z2 0 dc 0.9 ac 0
+
+* CALIBRATION CELLS, idle with osc low (loop.spice), for their loads on z2, w1, w2 and vref
+xosc vdd 0 en osc pbias w1 w2 vref z2 kbq_osc
+xcomp vdd 0 w1 vref pbias en osc cmp kbq_comp
 
 * OUTPUT DRIVER on z2, with the filter's 1 pF load
 xout vdd 0 z2 out nbias vcas kbq_outbuf

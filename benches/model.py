@@ -270,6 +270,10 @@ def noise_sources(plots, followers, celsius):
                 block = "driver"
             elif instance == "xresistor":
                 block = "R"
+            elif instance == "xosc":
+                block = "vdba2"  # idle kbq_osc: its junctions' noise acts at z2 beside VDBA2's
+            elif instance == "xcomp":
+                block = "follower1"  # idle kbq_comp: its input's noise acts at w1
             elif instance in PIN_DRIVERS:
                 block = "pins"
             else:

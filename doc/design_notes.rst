@@ -638,6 +638,25 @@ part's power-on reset would. With those timings the abort bench at tt gives osc 
 198.4 us, 96 edges of cmp before the 1 us en pulse at 275 us, osc falling 76 us after the
 pulse, done low and loop code 32 (failures 0).
 
+One whole calibration in ngspice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/tune.py runs one whole calibration of the transistor filter with kbq_tune in d_cosim
+and then fits f0 at the code that the loop chose. It is not yet in a configuration: a trial
+run at tt (a scratch configuration that includes signoff/karbiquad.toml and adds the bench,
+``signoff sim ... tune --corner tt -j 1``, 2026-12-25) took 38 minutes for its 1.6 ms. It ended
+at loop code 23, f0 891 kHz, against the 960 to 1040 kHz of tune_f0. The cmp edges of the
+trials, counted from the saved waveform over each window, were 167, 120, 95, 108, 102, 105 and
+106 at codes 64, 32, 16, 24, 20, 22 and 23 (target 119), so the search should have kept code
+24 and gone on to 28, 30 and 31; the RTL alone in Icarus with an oscillator of the same
+frequencies does exactly that. In the filter run the first trial code also lasted five clk
+periods instead of six. The logic in d_cosim therefore saw at least one clk edge, or counted
+cmp edges, that the waveform does not hold. ngspice's d_cosim states that it cannot abandon a
+time step, and the whole filter rejects many steps while it oscillates; the same logic with
+simple sources around it in ngspice keeps the six periods. The cure is not found yet: feeding
+clk from a digital source instead of an adc_bridge is the next thing to try. tune_f0 stays on
+the pending list.
+
 kbq_comp, the calibration comparator
 ------------------------------------
 

@@ -107,8 +107,9 @@ make test    # the measurement code's tests
 ```
 
 Both install the Python packages of `requirements.txt` first. The demo needs ngspice, the
-SKY130 kit under `PDK_ROOT` and the `signoff` command, because it draws kbq_vdba1 and simulates
-its extraction. `doc/response.png` is written by `make demo`.
+SKY130 kit under `PDK_ROOT` and the `signoff` command, because it draws the four drawn blocks
+and simulates their extraction. `doc/response.png` is written by `make demo`. The tests need
+no simulator; the logic's own bench needs Icarus Verilog (`make sim BENCH=logic`).
 
 ![response at tt](doc/response.png)
 
@@ -116,15 +117,14 @@ its extraction. `doc/response.png` is written by `make demo`.
 
 ```
 make signoff                              # the sign-off run whose figures the datasheet reads
-signoff run signoff/kbq_vdba1.toml        # the drawn cell, for its area
+signoff run signoff/kbq_vdba1.toml        # each drawn cell's own run, for its area (also
+                                          # kbq_vdba2, kbq_outbuf and kbq_dac)
 make records                              # the model bench at the seven crossings (outside CI)
 make datasheet RUN='...' RECORDS_RUN='...'  # doc/datasheet.rst and its plots, naming both runs
 ```
 
 `doc/datasheet.py` writes the datasheet and its plots from those runs; it types in no figure.
-The datasheet in the repository was written from the CI run above and from the model bench at
-the crossings of 2026-12-25 on the same commit (doc/crossings.rst), which did not finish at
-ff, res and cap high, -20 C.
+The datasheet in the repository names the runs that it was written from.
 
 ## Sign-off
 
