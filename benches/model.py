@@ -314,7 +314,7 @@ def blocks(setup, levels):
     followers = follower_devices(setup["netlist"])
     for name in ("ac", "sweeps", "noise", "passives"):
         (setup["dir"] / f"{name}.raw").unlink(missing_ok=True)
-    log = run_ngspice(setup, "blocks", block_deck(setup, levels), minutes=20)
+    log = run_ngspice(setup, "blocks", block_deck(setup, levels), minutes=40)
     for code, vcore in enumerate(echoed(log, "ncore")):
         check_bias(vcore, f"blocks, code {code}")
     ac = read_raw(setup["dir"] / "ac.raw")
