@@ -56,8 +56,8 @@ def figures():
     well = plot["v(xdut.well)"]
     forward = {name: float(np.max(plot[vector] - well)) for name, vector in QUIET_WELL_NETS.items()}
     for name, value in forward.items():
-        yield f"well_forward_{name}_v", value
-    yield "well_forward_v", max(forward.values())
+        yield f"well_forward_{name}_mv", value * 1e3
+    yield "well_forward_mv", max(forward.values()) * 1e3
 
 
 if __name__ == "__main__":

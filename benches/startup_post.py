@@ -83,11 +83,11 @@ def figures():
         enable.append(core)
         vref_enable.append(settling(time, vref, rise, end, VREF_BAND)[0])
         out_enable.append(last_outside(time, out, rise, end, OUT_BAND))
-        yield f"out_enable_{low_name(low)}_us", out_enable[-1] * 1e6
+        yield f"turnon_{low_name(low)}_us", out_enable[-1] * 1e6
     yield "enable_us", max(enable) * 1e6
     yield "vref_enable_us", max(vref_enable) * 1e6
     # out within 2 mV of its final level, the worst of the three en low times
-    yield "out_enable_us", max(out_enable) * 1e6
+    yield "turnon_us", max(out_enable) * 1e6
     yield "started", int(started)
     yield "restarted", int(restarted)
     yield "vcore_mv", final * 1e3

@@ -116,7 +116,7 @@ FIGURES = {
     "off": ("offstate", "idd_na", 0),  # the whole filter with en low, before the VDBA sweep
     "noise": ("trim", "noise_uvrms"), "thd": ("trim", "thd_dbc"), "psrr": ("trim", "psrr_db"),
     "reject": ("function", "reject_db"), "settle": ("startup", "settle_us"),
-    "enable": ("startup", "enable_us"), "turn_on": ("startup", "out_enable_us"),
+    "enable": ("startup", "enable_us"), "turnon": ("startup", "turnon_us"),
     "model_noise": ("model", "noise_uvrms"),
     "model_thd": ("model", "thd_dbc"), "p1db": ("model", "p1db_mvpp"),
     "f0_err": ("model", "f0_err_pct"), "q_err": ("model", "q_err_pct"),
@@ -150,7 +150,7 @@ def characteristics(run):
         ("start-up", "bias within 5 % after a 10 us supply ramp", "settle", 2, "us",
          "extracted"),
         ("enable time", "bias within 5 % after en rises", "enable", 2, "us", "extracted"),
-        ("turn-on time", "out within 2 mV after en rises, en low 1 us to 1 ms", "turn_on", 1,
+        ("turn-on time", "out within 2 mV after en rises, en low 1 us to 1 ms", "turnon", 1,
          "us", "extracted"),
         ("model f0 error", "worst of the 16 codes", "f0_err", 2, "%", "model"),
         ("model Q error", "worst of the 16 codes", "q_err", 1, "%", "model"),

@@ -292,7 +292,7 @@ rest by hand.
      - a boost that keeps the level: for a fixed time after the core's running detector
        fires, sixty more pbias units feed reflevel beside five more Rref units, and the second
        stage and the nbias filter are bypassed (doc/design_notes.rst, "Turn-on after en")
-     - startup (turn_on row, every corner: the worst of en low for 1 us, 5 us and 1 ms;
+     - startup (turnon row, every corner: the worst of en low for 1 us, 5 us and 1 ms;
        each printed)
    * - R33
      - The quiet n-well held p+ diffusions at vdd, the supply switches and the enable pfet of

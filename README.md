@@ -33,65 +33,81 @@ output driver and the DAC are drawn, and every bench simulates their extraction.
 
 ## Results
 
-The figures are from the CI script run on a fresh clone of commit aa756f8 with an empty HOME on
-2026-12-25 (`bash .ci/run`, which runs `signoff run` on `signoff/karbiquad.toml`,
-`signoff/kbq_vdba1.toml` and `signoff/yield.toml`; 22 min 41 s for the whole script on 8 cores).
-kbq_vdba1 and yield end in SIGNOFF PASS and karbiquad in SIGNOFF OPEN: the tuning loop's rows
-and parts are not built yet, and the spread of f0 over mismatch is above its 3 % target (both
-on `signoff/pending`). kbq_vdba1 is drawn, and every bench of the filter simulates its netlist
-extracted in that run, with the other blocks from their schematics; the source column calls
-this "VDBA1 extracted". Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap
+The figures are from the CI script run on a fresh clone of commit aefa754 with an empty HOME on
+2026-12-25 (`bash .ci/run`, which runs `signoff run` on the six configurations of
+`signoff/`). Its verdicts, its times and what it left open are below the table. The four
+drawn cells (VDBA1, VDBA2, the output driver and the DAC) are extracted in every bench, and
+kbq_bias, kbq_osc and kbq_comp are simulated from their schematics; the source column calls
+this "four extracted". Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap
 high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Worst is over the three corners.
 
 | figure | limit | tt | worst | source |
 |---|---|---|---|---|
-| f0 at the best code | 960 to 1040 kHz | 1010.4 kHz (code 8) | 998.1 kHz (ss_cold, code 12), 1020.0 kHz (ff_hot, code 4) | VDBA1 extracted |
-| Q at the trimmed code | 1.7 to 2.3 | 2.00 | 1.94 (ff_hot), 2.07 (ss_cold) | VDBA1 extracted |
-| supply current, trimmed | at most 30 uA (15 stretch) | 13.50 uA | | VDBA1 extracted |
-| output noise, 0.5 to 2 MHz | at most 250 uVrms | 153.3 uVrms | 170.6 uVrms (ff_hot) | VDBA1 extracted |
-| THD, 30 mVpp differential at f0 | at most -35 dBc | -56.7 dBc | -55.0 dBc (ss_cold) | VDBA1 extracted |
-| output offset sigma, 30 samples | at most 8 mV | 4.53 mV | | VDBA1 extracted |
-| output level sigma, 30 samples (own row) | at most 8 mV | 7.59 mV | | VDBA1 extracted |
-| bias settling after a 10 us supply ramp | at most 20 us | 0.45 us | 2.45 us (ss_cold) | VDBA1 extracted |
-| bias settling after en rises | at most 20 us | 3.22 us | 4.42 us (ss_cold) | VDBA1 extracted |
-| bias settling after a 10 ms ramp, en tied to vdd (own row) | at most 20 us | 0 us | 0 us | VDBA1 extracted |
-| bias settling after a 200 us dip to 0.4 V (own row) | at most 20 us | 2.56 us | 3.49 us (ss_cold) | VDBA1 extracted |
-| Q at code 8, 30 mismatch samples (own row) | every sample 1.7 to 2.3 | 1.86 to 2.20 | | VDBA1 extracted |
-| f0 at code 8, 30 mismatch samples, sigma over mean (own row, pending) | at most 3 % (target) | 5.10 % | | VDBA1 extracted |
-| f0 at the best loop code, 30 mismatch samples at ff, 1.98 V, 85 C, res and cap high and at ss, 1.62 V, -20 C, res and cap low (own row, `signoff/yield.toml`) | every sample 960 to 1040 kHz | | 990.5 to 1009.8 kHz | VDBA1 extracted |
-| supply rejection at f0, input-referred (own row) | at least 30 dB | 49.4 dB | 47.6 dB (ff_hot) | VDBA1 extracted |
-| supply to out at 100 kHz (printed) | target below -35 dB | -38.9 dB | -38.7 dB (ff_hot) | VDBA1 extracted |
-| VDBA gm peaking | at most 1.0 dB | 0.005 dB | 0.006 dB (ss_cold) | VDBA1 extracted |
-| VDBA1 gm peaking, cell alone | at most 1.0 dB | 0.002 dB | 0.002 dB (also at ff, res and cap high, -20 C) | extracted |
-| rejection of 0.125 and 8 MHz tones | at least 18 dB (tt), 14 dB | 23.2 dB | 17.9 dB (ss_cold) | VDBA1 extracted |
-| tuning span at tt, codes 0 and 15 | 750 and 1350 kHz (stretch) | 600 and 1351 kHz | | VDBA1 extracted |
-| DC supply current with en low (own row) | at most 10 nA | 0.36 nA | 0.86 nA (ff_hot) | VDBA1 extracted |
-| kbq_vdba1 DRC (KLayout and Magic), LVS | zero errors, match | pass | | layout |
-| kbq_vdba1 area (reported, not bound) | | 638.8 um2 (18.2 x 35.1 um) | | layout |
-| model against transistors, f0 over the 16 codes | within 3 % | 0.67 % | 0.72 % (ss_cold) | model |
-| model against transistors, Q and gain (printed) | | 0.66 %, 0.03 dB | 0.66 %, 0.04 dB | model |
+| f0 at the best code | 960 to 1040 kHz | 1002.6 kHz (code 8) | 992.0 kHz (ss_cold, code 12), 1010.5 kHz (ff_hot, code 4) | four extracted |
+| Q at the trimmed code | 1.7 to 2.3 | 2.01 | 1.96 (ff_hot), 2.08 (ss_cold) | four extracted |
+| supply current, trimmed | at most 30 uA (15 stretch) | 13.50 uA | | four extracted |
+| output noise, 0.5 to 2 MHz | at most 250 uVrms | 154.2 uVrms | 171.4 uVrms (ff_hot) | four extracted |
+| THD, 30 mVpp differential at f0 | at most -35 dBc | -56.3 dBc | -54.2 dBc (ss_cold) | four extracted |
+| output offset sigma, 30 samples | at most 8 mV | 4.26 mV | | four extracted |
+| output level sigma, 30 samples (own row) | at most 8 mV | 6.15 mV | | four extracted |
+| bias settling after a 10 us supply ramp | at most 20 us | 0 us | 1.05 us (ss_cold) | four extracted |
+| bias settling after en rises | at most 20 us | 2.42 us | 2.71 us (ss_cold) | four extracted |
+| out within 2 mV after en rises, worst of en low for 1 us, 5 us and 1 ms (own row) | at most 10 us | 5.48 us | 6.35 us (ff_hot) | four extracted |
+| bias settling after a 10 ms ramp, en tied to vdd (own row) | at most 20 us | 0 us | 0 us | four extracted |
+| bias settling after a 200 us dip to 0.4 V (own row) | at most 20 us | 7.40 us | 7.40 us (tt) | four extracted |
+| forward bias of a quiet-well p+ diffusion, supply ramp and dip (own row, pending) | at most 0.3 V | 0.37 V | 0.43 V (ss_cold) | four extracted |
+| Q at code 8, 30 mismatch samples (own row) | every sample 1.7 to 2.3 | 1.80 to 2.12 | | four extracted |
+| f0 at code 8, 30 mismatch samples, sigma over mean (own row, pending) | at most 3 % (target) | 5.06 % | | four extracted |
+| f0 at the best loop code, 30 mismatch samples at each range-end crossing (own row, `signoff/yield.toml`) | every sample 960 to 1040 kHz | | YIELD | four extracted |
+| supply rejection at f0, input-referred (own row) | at least 30 dB (goal 40) | 54.2 dB | 52.6 dB (ss_cold) | four extracted |
+| supply to out at 100 kHz (printed) | target below -35 dB | -37.1 dB | -37.1 dB | four extracted |
+| VDBA gm peaking | at most 1.0 dB | 0.009 dB | 0.011 dB (ss_cold) | four extracted |
+| VDBA1 and VDBA2 gm peaking, each cell alone (block rows, pending until kbq_bias is drawn) | at most 1.0 dB | | 0.002 dB (VDBA1), 0.011 dB (VDBA2, at ff, res and cap high, -20 C) | extracted, bias from its schematic |
+| rejection of 0.125 and 8 MHz tones | at least 18 dB (tt), 14 dB | 24.7 dB | 20.8 dB (ss_cold) | four extracted |
+| tuning span at tt, codes 0 and 15 | 750 and 1350 kHz (stretch) | 593 and 1344 kHz | | four extracted |
+| DC supply current with en low (own row) | at most 10 nA | 0.49 nA | 4.81 nA (ff_hot, osc high with en low) | four extracted |
+| calibration oscillator start, loop codes 0, 64 and 127 (own row, pending) | at most 20 us | 21.4 us | 23.5 us (ff_hot, code 0) | four extracted |
+| oscillation against AC f0 after the design ratio (own row, pending) | within 1 % | -2.05 % | -2.32 % (ff_hot, code 0) | four extracted |
+| comparator edges a cycle of the oscillation (own rows) | exactly 1 | 1 | 1 | four extracted |
+| calibration-only current (printed) | budget 3 uA | 3.77 uA | 4.99 uA (ff_hot) | four extracted |
+| comparator current, delay (own rows; delay pending) | 1 uA, 50 ns | 0.63 uA, 186 ns | 0.87 uA (ff_hot), 186 ns (tt) | schematic |
+| a 1 us en pulse in the first calibration window, logic in d_cosim (own row) | osc low, done low, code kept | met: osc low 76 us after the pulse, loop code 32 | | four extracted |
+| tuning logic: failures and unknown outputs after reset (logic bench, 101 cases) | 0 and 0 | 0 and 0 | | Icarus |
+| tuning logic through the OpenROAD flow: violations, setup and hold slack at slow and fast, 5 % derate | 0, at least 0 ns | 0; 8.90 / 0.54 ns (slow), 9.58 / 0.18 ns (fast) | | routed |
+| model against transistors, f0 over the 16 codes | within 3 % | MODEL | | model |
+| DRC (KLayout and Magic), LVS of the four drawn cells | zero errors, match | pass | | layout |
 
 The passband gain from the differential input is -9.8 dB at tt, because the filter answers to
 the inp half only. The VDBA bench gives gm1 = 29.5 uS, gm2 = 11.9 uS, follower gains of 0.823
-and 0.819 and lags at 1 MHz of 3.1 and 4.2 degrees at tt. Over the 30 mismatch samples at tt
-f0 at code 8 spreads with a sigma of 5.1 %, which the trim code takes up; the loop's code,
-whose steps are a quarter of the pins' LSB, trims every sample of both range-end crossings to
-within 1 % of 1.0 MHz.
+and 0.819 and lags at 1 MHz of 3.1 and 4.9 degrees at tt (VDBA2's rose from 4.2 degrees when
+it was drawn, which lifted Q by 0.07 until R went from 224 to 200 kOhm). Over the 30 mismatch
+samples at tt f0 at code 8 spreads with a sigma of 5.1 %, which the trim code takes up; the
+loop's code, whose steps are a quarter of the pins' LSB, trims every sample of both range-end
+crossings to YIELDTEXT.
 
 The supply current at tt is 13.50 uA against 11.67 uA before the supply rejection and
 mismatch repairs: the reference takes 1.2 uA, the cascode level 0.1 uA and the bias core,
 at twice its units for the f0 spread, 0.5 uA more. The design notes give the path shares of
 the supply's signal at out before and after, and each attempt on the way. The rejection rests
 partly on cancellation between the vref, vrz and VDBA1 follower paths, each near -47 dB at f0;
-the seven crossings and 30 mismatch samples at tt (run by hand) keep it at 41.5 dB or more.
+before the blocks were drawn, the seven crossings and 30 mismatch samples at tt (run by hand)
+kept it at 41.5 dB or more, and that run was not repeated with the drawn blocks.
 
 The model (`karbiquad/model.py`) predicts the filter from its blocks: the model bench
 (`benches/model.py`) holds the blocks at the whole filter's operating point and reads each
 VDBA's transconductances and lags, the z and w admittances, the followers, R with the vrz
 node, the capacitors, every block's noise where it acts and cubic fits of their DC transfers,
-for all 16 codes. At the trimmed code it gives 153.7, 138.5 and 171.0 uVrms of output noise
-(tt, ss_cold, ff_hot) beside the trim bench's 153.3, 138.1 and 170.6, THD of -58.3, -58.0 and
--58.0 dBc beside -56.7, -55.0 and -57.8, and 1 dB compression at 331, 277 and 403 mVpp.
+for all 16 codes. MODELTEXT
+
+### The CI run
+
+CIVERDICTS
+
+| configuration | wall minutes | CPU minutes |
+|---|---|---|
+CITABLE
+
+CITIME
 
 The crossings of the supply and temperature ranges with the process and passive corners are
 run outside CI by `make crossings`, and doc/crossings.rst records them. `make records` runs the
@@ -124,7 +140,10 @@ make datasheet RUN='...' RECORDS_RUN='...'  # doc/datasheet.rst and its plots, n
 ```
 
 `doc/datasheet.py` writes the datasheet and its plots from those runs; it types in no figure.
-The datasheet in the repository names the runs that it was written from.
+It now takes the drawn areas from the cells' own sign-off runs and says which blocks are
+extracted. The datasheet in the repository was not written again since the blocks were drawn:
+it still holds the figures of the runs that it names (commit aa756f8), and the results above
+supersede it until `make records` and `make datasheet` are run on the drawn filter.
 
 ## Sign-off
 
