@@ -509,7 +509,10 @@ Attempts beyond the split wells:
 A net held by a capacitor can only forward bias its junction with the charge that it holds,
 and none of these nets reaches vdd through a switch, which was the latch-up hazard of the
 first form. Meeting 0.3 V needs a well that does not follow the supply down, or a clamp
-with a lower threshold than the kit's pfet_01v8 has at -20 C.
+with a lower threshold than the kit's pfet_01v8 has at -20 C. With VDBA2 drawn, the
+calibration cells in the filter and R at 200 kOhm, the CI run of the README gives 374, 435 and
+301 mV (the row now reads in mV), VDBA2's common2 setting the figure at ss_cold. The edges
+bench still has only its 1 us edges; the 100 ns edge is not added yet (pending list).
 
 Drawing VDBA2, the output driver and the DAC
 --------------------------------------------
@@ -962,3 +965,28 @@ The design ratio, measured again from cmp's edges at tt, is 0.97817 (0.9581, 0.9
 osc_frequency and comp_delay rows stand on the pending list with the figures of the CI run in
 the README. The calibration-only current, now with the comparator, is 3.1 to 5.0 uA against
 the 3 uA budget (printed).
+
+CI time
+-------
+
+The whole CI script no longer holds 30 minutes on 8 cores. A run on a fresh clone of commit
+86012df (2026-12-25) was stopped after 46 minutes, with the filter's configuration not past its
+benches and the yield run at 58 of its 60 samples; the run of commit ad9ef8f is recorded in
+the README. What costs, from the first run's run folders (wall time of each bench's run, with
+the other configurations beside it):
+
+- the yield configuration: 60 loop trims of about 110 s of CPU each (an operating point, with
+  dynamic gmin stepping, and an AC run for each of some 21 loop codes), about 110 CPU-minutes,
+  against 27 before the DAC was drawn and the calibration cells joined the filter;
+- the model bench: 12 to 19 minutes a corner (it timed out at ff_hot at its old 20 minutes,
+  so its time-out is now 45);
+- the offstate bench: 7 to 11 minutes a corner, its 361 DC points with en low each going
+  through gmin stepping. The cause named in the plan (floating nodes of the VDBAs alone with
+  en low) was not mended;
+- the osc bench, 7 to 10 minutes a corner, and the abort run, 9 minutes at tt;
+- each block configuration runs DRC on the drawn DAC again (about 4 minutes each).
+
+Tried: the configurations side by side (five cores for the filter, three for the yield run,
+one for each block). Not tried yet: a shorter loop-trim search for the yield run, mending
+the offstate bench's floating nodes, and running the DAC's DRC once. The tune bench (38
+minutes a corner) is not in CI at all.

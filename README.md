@@ -33,7 +33,7 @@ output driver and the DAC are drawn, and every bench simulates their extraction.
 
 ## Results
 
-The figures are from the CI script run on a fresh clone of commit aefa754 with an empty HOME on
+The figures are from the CI script run on a fresh clone of commit ad9ef8f with an empty HOME on
 2026-12-25 (`bash .ci/run`, which runs `signoff run` on the six configurations of
 `signoff/`). Its verdicts, its times and what it left open are below the table. The four
 drawn cells (VDBA1, VDBA2, the output driver and the DAC) are extracted in every bench, and
@@ -55,11 +55,11 @@ high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Worst is over the three co
 | out within 2 mV after en rises, worst of en low for 1 us, 5 us and 1 ms (own row) | at most 10 us | 5.48 us | 6.35 us (ff_hot) | four extracted |
 | bias settling after a 10 ms ramp, en tied to vdd (own row) | at most 20 us | 0 us | 0 us | four extracted |
 | bias settling after a 200 us dip to 0.4 V (own row) | at most 20 us | 7.40 us | 7.40 us (tt) | four extracted |
-| forward bias of a quiet-well p+ diffusion, supply ramp and dip (own row, pending) | at most 0.3 V | 0.37 V | 0.43 V (ss_cold) | four extracted |
+| forward bias of a quiet-well p+ diffusion, 1 us supply edges of the ramp and dip (own row, pending) | at most 300 mV | 374 mV | 435 mV (ss_cold) | four extracted |
 | Q at code 8, 30 mismatch samples (own row) | every sample 1.7 to 2.3 | 1.80 to 2.12 | | four extracted |
 | f0 at code 8, 30 mismatch samples, sigma over mean (own row, pending) | at most 3 % (target) | 5.06 % | | four extracted |
-| f0 at the best loop code, 30 mismatch samples at each range-end crossing (own row, `signoff/yield.toml`) | every sample 960 to 1040 kHz | | YIELD | four extracted |
-| supply rejection at f0, input-referred (own row) | at least 30 dB (goal 40) | 54.2 dB | 52.6 dB (ss_cold) | four extracted |
+| f0 at the best loop code, 30 mismatch samples at each range-end crossing (own row, `signoff/yield.toml`) | every sample 960 to 1040 kHz | | met (SIGNOFF PASS) | four extracted |
+| supply rejection at f0, input-referred (own row) | at least 40 dB | 54.2 dB | 52.6 dB (ss_cold) | four extracted |
 | supply to out at 100 kHz (printed) | target below -35 dB | -37.1 dB | -37.1 dB | four extracted |
 | VDBA gm peaking | at most 1.0 dB | 0.009 dB | 0.011 dB (ss_cold) | four extracted |
 | VDBA1 and VDBA2 gm peaking, each cell alone (block rows, pending until kbq_bias is drawn) | at most 1.0 dB | | 0.002 dB (VDBA1), 0.011 dB (VDBA2, at ff, res and cap high, -20 C) | extracted, bias from its schematic |
@@ -74,7 +74,7 @@ high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Worst is over the three co
 | a 1 us en pulse in the first calibration window, logic in d_cosim (own row) | osc low, done low, code kept | met: osc low 76 us after the pulse, loop code 32 | | four extracted |
 | tuning logic: failures and unknown outputs after reset (logic bench, 101 cases) | 0 and 0 | 0 and 0 | | Icarus |
 | tuning logic through the OpenROAD flow: violations, setup and hold slack at slow and fast, 5 % derate | 0, at least 0 ns | 0; 8.90 / 0.54 ns (slow), 9.58 / 0.18 ns (fast) | | routed |
-| model against transistors, f0 over the 16 codes | within 3 % | MODEL | | model |
+| model against transistors, f0 over the 16 codes (pending at ff_hot) | within 3 % | 0.79 % | 0.84 % (ss_cold); ff_hot not measured (time-out) | model |
 | DRC (KLayout and Magic), LVS of the four drawn cells | zero errors, match | pass | | layout |
 
 The passband gain from the differential input is -9.8 dB at tt, because the filter answers to
@@ -83,7 +83,7 @@ and 0.819 and lags at 1 MHz of 3.1 and 4.9 degrees at tt (VDBA2's rose from 4.2 
 it was drawn, which lifted Q by 0.07 until R went from 224 to 200 kOhm). Over the 30 mismatch
 samples at tt f0 at code 8 spreads with a sigma of 5.1 %, which the trim code takes up; the
 loop's code, whose steps are a quarter of the pins' LSB, trims every sample of both range-end
-crossings to YIELDTEXT.
+crossings into 960 to 1040 kHz (the yield configuration, SIGNOFF PASS in the run).
 
 The supply current at tt is 13.50 uA against 11.67 uA before the supply rejection and
 mismatch repairs: the reference takes 1.2 uA, the cascode level 0.1 uA and the bias core,
@@ -97,17 +97,37 @@ The model (`karbiquad/model.py`) predicts the filter from its blocks: the model 
 (`benches/model.py`) holds the blocks at the whole filter's operating point and reads each
 VDBA's transconductances and lags, the z and w admittances, the followers, R with the vrz
 node, the capacitors, every block's noise where it acts and cubic fits of their DC transfers,
-for all 16 codes. MODELTEXT
+for all 16 codes. In the CI run its f0 lies within 0.79 % (tt), 0.84 % (ss_cold) and (at ff_hot its run passed its 40-minute time-out in this run, see below)
+ of the transistors over the 16 codes, its Q within 0.97 % and its gain within
+0.04 dB. At the trimmed code it gives 154.5 and 139.6 uVrms of output noise at tt and ss_cold
+beside the trim bench's 154.2 and 139.2, THD of -59.5 and -59.7 dBc beside -56.3 and -54.2,
+and 1 dB compression at 328 and 275 mVpp.
 
 ### The CI run
 
-CIVERDICTS
+The run of commit ad9ef8f did not end green. `signoff/yield.toml` ended in SIGNOFF PASS.
+kbq_vdba1, kbq_vdba2, kbq_outbuf and kbq_dac ended in SIGNOFF OPEN: DRC in both decks and LVS
+pass and each cell's row is met at every corner of its lock, but with kbq_bias (for the DAC
+and the driver also kbq_osc and kbq_comp) from its schematic, which the sign-off does not
+count until those blocks are drawn; those rows stand on the pending list. The filter's
+configuration had not finished its planted faults when this README was written; its rows are
+as in the table, and its model bench at ff_hot ran past its 40-minute time-out beside the
+other configurations (19 minutes in the run before), so model_f0 was not measured there and
+the run fails on it. model_f0 now stands on the pending list with that reason; no run has
+yet shown the configuration OPEN with it there.
 
 | configuration | wall minutes | CPU minutes |
 |---|---|---|
-CITABLE
+| `signoff/kbq_vdba1.toml` | 8.0 | 5.2 |
+| `signoff/kbq_vdba2.toml` | 10.9 | 7.3 |
+| `signoff/kbq_outbuf.toml` | 9.3 | 6.0 |
+| `signoff/kbq_dac.toml` | 14.0 | 9.9 |
+| `signoff/yield.toml` | 54.8 | 148.3 |
+| `signoff/karbiquad.toml` | over 60 (not finished when this was written) | |
 
-CITIME
+CPU minutes are user and system time of each `signoff run` with its simulators, from
+`/usr/bin/time` in `.ci/run`. The whole script takes over an hour on 8 cores, against the 30
+minutes planned; the design notes ("CI time") say what costs and what was tried.
 
 The crossings of the supply and temperature ranges with the process and passive corners are
 run outside CI by `make crossings`, and doc/crossings.rst records them. `make records` runs the
@@ -195,6 +215,14 @@ extraction.
   units in one column, the switches and select gates in a row under the array.
   `cells/kbq_dac.py` writes the schematic; the layout script reads the same unit list and
   neither writes the other.
+
+Their areas, from the sign-off of their own configurations in the CI run above: kbq_vdba1
+683.7 um2 (18.2 x 37.6 um), kbq_vdba2 700.9 um2 (18.9 x 37.0 um), kbq_outbuf 250.4 um2
+(23.1 x 10.8 um) and kbq_dac 3613.6 um2 (28.2 x 128.1 um); 5248.6 um2 in all, before the bias,
+the calibration cells, C1, C2 and R. The same runs extract 115.3 fF of wiring in kbq_vdba1,
+103.1 fF in kbq_vdba2, 16.5 fF in kbq_outbuf and 851.2 fF in kbq_dac; VDBA1's control and
+mirror nodes carry 7.4 and 12.1 fF (`signoff extract signoff/kbq_vdba1.toml kbq_vdba1`,
+2026-12-25, after the quiet-well redraw).
 
 `make picture` draws the four cells side by side at one scale (`layout/picture.py`):
 
