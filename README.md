@@ -109,12 +109,13 @@ The run of commit ad9ef8f did not end green. `signoff/yield.toml` ended in SIGNO
 kbq_vdba1, kbq_vdba2, kbq_outbuf and kbq_dac ended in SIGNOFF OPEN: DRC in both decks and LVS
 pass and each cell's row is met at every corner of its lock, but with kbq_bias (for the DAC
 and the driver also kbq_osc and kbq_comp) from its schematic, which the sign-off does not
-count until those blocks are drawn; those rows stand on the pending list. The filter's
-configuration had not finished its planted faults when this README was written; its rows are
-as in the table, and its model bench at ff_hot ran past its 40-minute time-out beside the
-other configurations (19 minutes in the run before), so model_f0 was not measured there and
-the run fails on it. model_f0 now stands on the pending list with that reason; no run has
-yet shown the configuration OPEN with it there.
+count until those blocks are drawn; those rows stand on the pending list.
+`signoff/karbiquad.toml` ended in SIGNOFF FAIL on one item alone: its model bench at ff_hot
+ran past its 40-minute time-out beside the other configurations (19 minutes in the run
+before), so model_f0 was not measured there. Every other failed row was on the pending list,
+and the four planted faults were caught (three in this configuration, one in kbq_vdba1's).
+model_f0 now stands on the pending list with that reason; no run has yet shown the
+configuration OPEN with it there.
 
 | configuration | wall minutes | CPU minutes |
 |---|---|---|
@@ -123,10 +124,10 @@ yet shown the configuration OPEN with it there.
 | `signoff/kbq_outbuf.toml` | 9.3 | 6.0 |
 | `signoff/kbq_dac.toml` | 14.0 | 9.9 |
 | `signoff/yield.toml` | 54.8 | 148.3 |
-| `signoff/karbiquad.toml` | over 60 (not finished when this was written) | |
+| `signoff/karbiquad.toml` | 61.9 | 240.5 |
 
 CPU minutes are user and system time of each `signoff run` with its simulators, from
-`/usr/bin/time` in `.ci/run`. The whole script takes over an hour on 8 cores, against the 30
+`/usr/bin/time` in `.ci/run`. The whole script took 61 min 57 s on 8 cores, against the 30
 minutes planned; the design notes ("CI time") say what costs and what was tried.
 
 The crossings of the supply and temperature ranges with the process and passive corners are
