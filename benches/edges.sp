@@ -1,13 +1,17 @@
-karbiquad supply edges: 10 ms supply ramp, then a 200 us dip to 0.4 V, en high throughout
+karbiquad supply edges: 10 ms supply ramp, then two 200 us dips to 0.4 V, with 1 us and 100 ns edges, en high throughout
 .include cells/karbiquad.spice
 .include benches/fixture.spice
 
-* RAMP AND DIP
-* The post script reads the edges off v(vdd), so tramp, vdip and tedge may be changed with --at.
-.param tramp=10m vdip=0.4 tedge=1u
-.param tdip={tramp+100u} tback={tdip+200u+2*tedge} tstop={tback+100u}
+* RAMP AND DIPS
+* The post script reads the edges off v(vdd), so tramp, vdip, tedge and tedge2 may be changed
+* with --at. The first dip has 1 us edges, the second 100 ns edges, the fastest that the
+* quiet well's check takes; each is followed by 100 us for the core to settle.
+.param tramp=10m vdip=0.4 tedge=1u tedge2=100n
+.param tdip={tramp+100u} tback={tdip+200u+2*tedge}
+.param tdip2={tback+100u} tback2={tdip2+200u+2*tedge2} tstop={tback2+100u}
 .csparam tstop={tstop}
-vdd vdd 0 pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+tedge} {vdip} {tback-tedge} {vdip} {tback} {vdd} {tstop} {vdd})
+vdd vdd 0 pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+tedge} {vdip} {tback-tedge} {vdip} {tback} {vdd}
++ {tdip2} {vdd} {tdip2+tedge2} {vdip} {tback2-tedge2} {vdip} {tback2} {vdd} {tstop} {vdd})
 
 * EN WITH THE SUPPLY, CODE 8
 * The pin drivers run from a copy of vdd, so that i(vdd) is the filter's alone.

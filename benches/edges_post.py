@@ -1,4 +1,5 @@
-"""Settling of the core current after the slow supply ramp and after the supply dip."""
+"""Settling of the core current after the slow supply ramp and after each supply dip, and the
+forward bias of the quiet well's p+ diffusions over the run."""
 
 import numpy as np
 
@@ -14,22 +15,20 @@ QUIET_WELL_NETS.update({"vdba1_z": "v(xdut.z1)", "vdba2_z": "v(xdut.z2)"})
 
 
 def supply_edges(time, supply):
-    """End of the ramp, start of the dip and return from it, read off the supply itself.
+    """End of the ramp, and the start and return of each dip after it, read off the supply itself.
 
-    The deck's ramp time and dip level can then be changed by hand without touching this script.
+    The deck's ramp time, dip level and edges can then be changed by hand without touching this
+    script.
     """
     full = supply[-1]
     high = supply >= full - 1e-6
     ramp_end = int(np.argmax(high))
-    falls = np.flatnonzero(~high[ramp_end:])
-    if not len(falls):
-        raise BenchError("the supply has no dip after its ramp")
-    fall = ramp_end + int(falls[0])
-    returns = np.flatnonzero(high[fall:])
-    if not len(returns):
-        raise BenchError("the supply does not return from its dip")
-    # the ramp window ends on the last sample before the supply falls
-    return float(time[ramp_end]), float(time[fall - 1]), float(time[fall + int(returns[0])])
+    changes = np.flatnonzero(np.diff(high[ramp_end:].astype(int))) + ramp_end + 1
+    if len(changes) == 0 or len(changes) % 2:
+        raise BenchError(f"the supply has {len(changes)} edges after its ramp; whole dips were expected")
+    # each dip's window starts on the last sample before the supply falls
+    dips = [(float(time[fall - 1]), float(time[back])) for fall, back in zip(changes[::2], changes[1::2])]
+    return float(time[ramp_end]), dips
 
 
 def mean_before(time, value, stop):
@@ -40,16 +39,23 @@ def mean_before(time, value, stop):
 def figures():
     plot = read_raw(corner()["dir"] / "edges.raw")[0]
     time, vcore = plot.axis, plot["v(xdut.xbias.ncore)"]
-    ramp_end, dip_start, dip_end = supply_edges(time, plot["v(vdd)"])
+    ramp_end, dips = supply_edges(time, plot["v(vdd)"])
+    if len(dips) != 2:
+        raise BenchError(f"the supply has {len(dips)} dips; one with 1 us and one with 100 ns edges were expected")
     stop = float(time[-1])
-    ramp, ramp_vcore, ramp_started = settling(time, vcore, ramp_end, dip_start)
-    dip, dip_vcore, dip_started = settling(time, vcore, dip_end, stop)
+    ramp, ramp_vcore, ramp_started = settling(time, vcore, ramp_end, dips[0][0])
+    (_, slow_back), (fast_start, fast_back) = dips
+    slow, slow_vcore, slow_started = settling(time, vcore, slow_back, fast_start)
+    fast, fast_vcore, fast_started = settling(time, vcore, fast_back, stop)
     yield "ramp_us", ramp * 1e6
-    yield "dip_us", dip * 1e6
+    # the row takes the later of the two dips' settling
+    yield "dip_us", max(slow, fast) * 1e6
+    yield "dip_slow_us", slow * 1e6
+    yield "dip_fast_us", fast * 1e6
     yield "ramp_started", int(ramp_started)
-    yield "dip_started", int(dip_started)
+    yield "dip_started", int(slow_started and fast_started)
     yield "ramp_vcore_mv", ramp_vcore * 1e3
-    yield "dip_vcore_mv", dip_vcore * 1e3
+    yield "dip_vcore_mv", min(slow_vcore, fast_vcore) * 1e3
     yield "start_fa", abs(mean_before(time, plot[START_PULL], stop)) * 1e15
 
     # forward bias of the quiet well's p+ diffusions against the well, over the whole run

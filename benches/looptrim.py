@@ -1,4 +1,11 @@
-"""Loop trim: f0 of the loop code nearest 1.0 MHz, with kbq_dac on the loop's code."""
+"""Loop trim: f0 of the loop code nearest 1.0 MHz, with kbq_dac on the loop's code.
+
+Each loop code costs an operating point and an AC run, about 6.5 s at the range-end crossings,
+so not all 128 are run. The first run takes codes 0, 64 and 127; f0 rises with the code and
+bends a little, so a quadratic through those three places the target within a code or two.
+Later runs take the codes around that place, three at a time, until two neighbouring codes
+straddle 1.0 MHz; the nearest of all measured codes is the answer.
+"""
 
 import numpy as np
 
@@ -7,10 +14,8 @@ from harness import (BenchError, alter_loop_code, check_bias, corner, echoed, fi
 from karbiquad import best_code, read_raw
 from trim import TARGET_HZ
 
-# Every eighth loop code first, then the codes within two of where f0 crosses 1.0 MHz between
-# them. Each code costs about 2.5 s, most of it the operating point, so not all 128 are run.
-COARSE = range(0, 128, 8)
-SPAN = 2
+FIRST = (0, 64, 127)
+RUNS = 4  # runs of three codes after the first, before the search gives up
 
 
 def responses(setup, codes, name):
@@ -30,24 +35,55 @@ def responses(setup, codes, name):
     return {code: filter_fit(plot, f"loop code {code}") for code, plot in zip(codes, plots)}
 
 
+def straddled(f0):
+    """The lower of two neighbouring measured codes whose f0 lie either side of the target."""
+    for code in sorted(f0):
+        if code + 1 in f0 and (f0[code] - TARGET_HZ) * (f0[code + 1] - TARGET_HZ) <= 0:
+            return code
+    return None
+
+
+def placed(f0):
+    """The code where the quadratic through codes 0, 64 and 127 reaches the target."""
+    codes = np.array(FIRST, dtype=float)
+    levels = np.array([f0[code] for code in FIRST])
+    if not np.all(np.diff(levels) > 0):
+        raise BenchError("f0 does not rise over loop codes 0, 64 and 127")
+    if TARGET_HZ <= levels[0]:
+        return 0
+    if TARGET_HZ >= levels[-1]:
+        return 127
+    code = np.polyval(np.polyfit(levels, codes, 2), TARGET_HZ)
+    return int(np.clip(round(float(code)), 0, 127))
+
+
 def figures():
     setup = corner()
-    fits = responses(setup, list(COARSE), "coarse")
-    f0 = np.array([fits[code].f0 for code in COARSE])
-    if np.all(np.diff(f0) > 0):
-        centre, span = round(float(np.interp(TARGET_HZ, f0, COARSE))), SPAN
+    fits = responses(setup, list(FIRST), "first")
+    f0 = {code: fit.f0 for code, fit in fits.items()}
+    centre = placed(f0)
+    batch = [code for code in (centre - 1, centre, centre + 1) if 0 <= code < 128]
+    for run in range(1, RUNS + 1):
+        new = [code for code in batch if code not in fits]
+        if new:
+            fits.update(responses(setup, new, f"near{run}"))
+            f0.update({code: fits[code].f0 for code in new})
+        if straddled(f0) is not None or not f0[0] <= TARGET_HZ <= f0[127]:
+            break
+        # not straddled yet: three more codes on the side where the target lies
+        nearest = min(batch, key=lambda code: abs(f0[code] - TARGET_HZ))
+        step = 1 if f0[nearest] < TARGET_HZ else -1
+        edge = max(batch) if step > 0 else min(batch)
+        batch = [code for code in (edge + step, edge + 2 * step, edge + 3 * step) if 0 <= code < 128]
     else:
-        # not monotonic over the coarse codes: every code around the nearest one
-        centre, span = best_code(dict(zip(COARSE, f0)), TARGET_HZ)[0], COARSE.step - 1
-    fine = [code for code in range(centre - span, centre + span + 1) if 0 <= code < 128 and code not in fits]
-    if fine:
-        fits.update(responses(setup, fine, "fine"))
-    code, f0 = best_code({code: fit.f0 for code, fit in fits.items()}, TARGET_HZ)
+        raise BenchError(f"no two neighbouring loop codes straddle 1.0 MHz after {RUNS} runs")
+    code, value = best_code(f0, TARGET_HZ)
     yield "loop_code", code
-    yield "f0_khz", f0 / 1e3
+    yield "f0_khz", value / 1e3
     yield "q", fits[code].q
-    yield "f0_low_khz", fits[0].f0 / 1e3
-    yield "f0_top_khz", fits[COARSE[-1]].f0 / 1e3  # loop code 120, the top coarse code
+    yield "codes_run", len(fits)
+    yield "f0_low_khz", f0[0] / 1e3
+    yield "f0_top_khz", f0[127] / 1e3
 
 
 if __name__ == "__main__":

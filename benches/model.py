@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from harness import (ROOT, BenchError, alter_code, check_bias, corner, echoed, main,
+from harness import (ROOT, BenchError, alter_code, check_bias, corner, echoed, main, nodesets,
                      run_ngspice)
 from karbiquad import best_code, read_raw
 from karbiquad.model import Biquad, Cubic, ModelError, NoiseSource, Parameters, resistor_noise
@@ -25,7 +25,7 @@ from trim import THD_AMPLITUDE, TARGET_HZ, search
 REFERENCE_HZ = 1.0e6
 ITERATIONS = 4  # reads of the parameters at the model's own f0
 SWING = 0.06  # half range of the DC sweeps for the cubic fits, V
-STEP = 0.004
+STEP = 0.020  # 7 points a sweep: each is an operating point from a cold start (harness.nodesets)
 NOISE_SWEEP = "dec 10 200k 5meg 1"
 
 # AC runs of each code, in the order they are written: the source that carries AC 1 in each
@@ -98,6 +98,11 @@ def follower_devices(netlist):
 
 def block_deck(setup, levels):
     """levels holds z1 and z2 of each code at the whole filter's operating point."""
+    z1, z2 = levels[8]
+    start = "\n".join([alter_code(8), f"alter @vz1[dc] = {z1:.6f}", f"alter @vz2[dc] = {z2:.6f}",
+                       f"alter @vzr[dc] = {z2:.6f}", "op", "write start.raw all"])
+    # every DC point starts from code 8's levels (see harness.nodesets)
+    start = nodesets(setup, "start", block_circuit(setup, start))
     steps = ["set appendwrite"]
     for code, (z1, z2) in enumerate(levels):
         steps += [
@@ -127,7 +132,10 @@ def block_deck(setup, levels):
     # the passives do not depend on the code
     steps += ["alter @vzr[acmag] = 1", "alter @vcap1[acmag] = 1", "alter @vcap2[acmag] = 1",
               "ac dec 40 100k 10meg", "write passives.raw i(vzr) v(vrz) i(vcap1) i(vcap2)"]
-    control = "\n".join(steps)
+    return block_circuit(setup, "\n".join(steps), start)
+
+
+def block_circuit(setup, control, extra=""):
     return f"""karbiquad model parameters of the blocks, codes 0 to 15
 .include {setup['header']}
 .include {setup['netlist']}
@@ -135,10 +143,7 @@ def block_deck(setup, levels):
 .include {ROOT}/benches/core.spice
 .include {ROOT}/benches/blocks.spice
 {top_level_copies()}
-
-* As in the VDBA decks: with the default Newton limits the DC sweeps go through gmin
-* stepping at ff, res and cap high, -20 C.
-.option itl1=500 itl2=500
+{extra}
 
 .control
 set num_threads=1
@@ -314,7 +319,7 @@ def blocks(setup, levels):
     followers = follower_devices(setup["netlist"])
     for name in ("ac", "sweeps", "noise", "passives"):
         (setup["dir"] / f"{name}.raw").unlink(missing_ok=True)
-    log = run_ngspice(setup, "blocks", block_deck(setup, levels), minutes=40)
+    log = run_ngspice(setup, "blocks", block_deck(setup, levels), minutes=25)
     for code, vcore in enumerate(echoed(log, "ncore")):
         check_bias(vcore, f"blocks, code {code}")
     ac = read_raw(setup["dir"] / "ac.raw")

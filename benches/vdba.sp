@@ -22,10 +22,6 @@ xvdba2 vdd 0 p2 vref z2 w2 ib2 nbias en vcas well vref 0 kbq_vdba2
 * w2 drives the n gates of both VDBAs (105 fF measured) and its wire, with margin
 cw2 w2 0 155f
 
-* With the default Newton limits every point of the z sweeps below goes through gmin
-* stepping at ff, res and cap high, -20 C, five times slower and to the same solution.
-.option itl1=500 itl2=500
-
 .control
 set num_threads=1
 op
@@ -38,24 +34,15 @@ let vrefv = v(vref)
 set vrefs = "$&vrefv"
 
 * z levels that put each w at vref
-dc vz1 0.5 1.3 0.002
-let zdc1 = -1
-meas dc zdc1 when v(w1)=$vrefs
-if zdc1 < 0
-  echo "error: no z1 level gives w1 = vref"
-  quit 1
-end
-set level1 = "$&zdc1"
-dc vz2 0.5 1.3 0.002
-let zdc2 = -1
-meas dc zdc2 when v(w2)=$vrefs
-if zdc2 < 0
-  echo "error: no z2 level gives w2 = vref"
-  quit 1
-end
-set level2 = "$&zdc2"
-alter @vz1[dc] = $level1
-alter @vz2[dc] = $level2
+set target = $vrefs
+set zsource = vz1
+set wnode = w1
+source $ROOT/benches/zlevel.ctl
+alter @vz1[dc] = $level
+set zsource = vz2
+set wnode = w2
+source $ROOT/benches/zlevel.ctl
+alter @vz2[dc] = $level
 
 * transconductance, current out of z into the holding source
 ac dec 40 10k 200meg

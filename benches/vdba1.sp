@@ -17,10 +17,6 @@ xdut vdd 0 p vref z w ib1 nbias en well kbq_vdba1
 * VDBA2's p gates (29 fF measured) and the wire, with margin
 cw w 0 80f
 
-* With the default Newton limits every point of the z sweeps below goes through gmin
-* stepping at ff, res and cap high, -20 C, five times slower and to the same solution.
-.option itl1=500 itl2=500
-
 .control
 set num_threads=1
 op
@@ -33,14 +29,10 @@ let vrefv = v(vref)
 set vrefs = "$&vrefv"
 
 * z level that puts w at vref
-dc vz 0.5 1.3 0.002
-let zdc = -1
-meas dc zdc when v(w)=$vrefs
-if zdc < 0
-  echo "error: no z level gives w = vref"
-  quit 1
-end
-set level = "$&zdc"
+set target = $vrefs
+set zsource = vz
+set wnode = w
+source $ROOT/benches/zlevel.ctl
 alter @vz[dc] = $level
 
 * transconductance, current out of z into the holding source

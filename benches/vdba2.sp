@@ -19,12 +19,6 @@ xdut vdd 0 p n z w ib2 nbias en vcas well vref osc kbq_vdba2
 * w drives the n gates of both VDBAs (105 fF measured) and its wire, with margin
 cw w 0 155f
 
-* The z sweep below keeps the Newton limits of the VDBA1 deck. With the extraction's
-* dummies shorted on the quiet well it also needs a higher pivot threshold: at the
-* default one every point goes through gmin stepping at ff, res and cap high, -20 C, and
-* the run does not finish in 30 minutes.
-.option itl1=500 itl2=500 pivrel=1e-2
-
 .control
 set num_threads=1
 op
@@ -39,14 +33,10 @@ let vddv = v(vdd)
 set vdds = "$&vddv"
 
 * z level that puts w at vref
-dc vz 0.5 1.3 0.002
-let zdc = -1
-meas dc zdc when v(w)=$vrefs
-if zdc < 0
-  echo "error: no z level gives w = vref"
-  quit 1
-end
-set level = "$&zdc"
+set target = $vrefs
+set zsource = vz
+set wnode = w
+source $ROOT/benches/zlevel.ctl
 alter @vz[dc] = $level
 
 * transconductance, current out of z into the holding source

@@ -415,6 +415,42 @@ res and cap high, 1.98 V, -20 C it did not finish within 20 minutes even alone (
 2026-12-25), and the crossings record has no model figure there. Its block deck does not yet set
 the Newton limits that the z sweeps use.
 
+DC sweeps in the kit's HSPICE mode
+----------------------------------
+
+The Newton limits above did not hold: in the CI run of commit ad9ef8f the vdba bench went
+through gmin stepping at all 401 points of each z sweep at ff_hot, and alone it took 795 s
+there; the offstate bench took 966 s at ff_hot and the model bench's block deck ran past 40
+minutes (``signoff sim signoff/karbiquad.toml BENCH --corner ff_hot -j 1``, 2026-12-25). The
+cause is the simulator's mode, not the circuit. The kit's ngspice start-up file sets
+``ngbehavior=hsa``, and so does signoff, and in that mode ngspice solves every point of a DC
+sweep as an operating point from a cold start instead of from the point before. A hand copy
+of the vdba deck's z sweep at ff_hot took 1.6 s for 401 points without the mode and 477 s
+with it, every point through gmin stepping. Either VDBA alone with its bias starts cold
+without gmin stepping; the two together, or the whole filter, do not. Raising ``itl1`` did
+not help, since the cold start does not converge within any limit tried.
+
+The mode stays, since it is the kit's. The fixes take the sweeps out of the large circuits:
+
+- vdba.sp, vdba1.sp and vdba2.sp find the z level that puts w at vref by the secant method
+  (benches/zlevel.ctl, five to seven operating points) in place of a 401-point sweep, and
+  lose their Newton limits. The vdba bench takes 9.4 s at ff_hot and 8.3 s at tt, with the
+  same figures to the last digit printed (peaking 0.00152593 and 0.00733723 dB at ff_hot);
+  vdba1 and vdba2 take 13 and 9 s at ff_rc_high_cold.
+- The offstate bench is a command bench (benches/offstate.py) that sweeps the VDBAs alone
+  in a deck of their own: 22 s at ff_hot, with the three figures of the CI run to five
+  digits (1.13557, 0.293326 and 4.81223 nA). The VDBAs alone with en low still need gmin
+  stepping at 67 of the 361 points, 7 s in all.
+- The model bench's block deck starts every node from the levels of code 8, one operating
+  point written by a short run before it (harness.nodesets), and its DC sweeps for the cubic
+  fits take 7 points over the same 120 mV instead of 31. At tt it takes 374 s alone, and the
+  model's figures are those of the CI run (f0 error 0.789107 %, Q error 0.97248 %, noise
+  154.529 uVrms), with THD -59.52 against -59.46 dBc and 1 dB compression 327.8 against
+  327.6 mVpp. The start from code 8 is no cure at ff_hot: codes 10, 11 and 14 still go
+  through gmin stepping at every point there (hand runs of one code each), and the bench
+  took 1073 s at ff_hot with 13-point sweeps. A quasi-static ramp in one transient a code,
+  whose steps each start from the last, would need one cold start a code; not tried yet.
+
 Turn-on after en
 ----------------
 
