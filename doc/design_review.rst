@@ -302,8 +302,8 @@ rest by hand.
      - only the quad units and their dummies stay in the quiet well; the flipped devices,
        supply switches and enable pfet sit in a well at vdd; a substrate ring at vss runs
        round the quiet well; kbq_vdba1 redrawn so and kbq_vdba2 drawn so
-     - edges (well_forward row, every corner, with each quiet-well net printed); DRC and LVS
-       of both VDBAs
+     - edges (well_forward row, every corner, over a dip with 1 us edges and one with 100 ns
+       edges, with each quiet-well net printed); DRC and LVS of both VDBAs
    * - R34
      - A short en pulse inside a calibration window stops every current and loses counts that
        the 61-count floor does not catch, so the search takes a bit the wrong way.
@@ -317,8 +317,13 @@ rest by hand.
      - CI would pass 30 minutes, because the configurations ran one after another, each on
        three cores, and the new block configurations and the calibrating run add to the sum.
      - serious
-     - .ci/run starts every configuration at once with its own share of the cores; the model
-       bench's block deck takes the Newton limits of the VDBA decks
+     - .ci/run starts every configuration at once with its own share of the cores. The
+       Newton limits of the plan did not cure the slow decks: in the kit's HSPICE mode every
+       point of a DC sweep starts cold, so the sweeps left the large decks (the VDBA decks
+       find z by the secant method, the offstate bench sweeps the VDBAs alone, the model's
+       block deck starts from code 8's levels with 7-point sweeps), and the loop-trim search
+       of the yield run takes six codes a sample instead of about 21
+       (doc/design_notes.rst, "DC sweeps in the kit's HSPICE mode")
      - CI run time, per configuration in the README
    * - R36
      - The block rows miss most layout errors. Added capacitance on VDBA2's control and
