@@ -142,20 +142,26 @@ def run_ngspice(setup, name, deck, minutes=10):
 def nodesets(setup, name, deck):
     """.nodeset lines for every node, from the operating point that `deck` writes to name.raw.
 
-    In the kit's HSPICE mode (ngbehavior=hsa) ngspice solves each point of a DC sweep from a
-    cold start, not from the point before, and a circuit whose cold start needs gmin stepping
-    pays for it at every point: about a second a point for the filter's blocks at ff_hot. Set
-    near their levels, the nodes converge by Newton alone. ngspice releases a node set once the
-    solution starts, so the levels found differ only within its tolerance.
+    In the kit's HSPICE mode (ngbehavior=hsa) ngspice solves every operating point, and every
+    point of a DC sweep, from a cold start, and from a cold start the whole filter or its
+    blocks need gmin stepping: about six seconds an operating point at the range-end
+    crossings. Set near their levels, the nodes converge by Newton alone in most runs. ngspice
+    releases a node set once the solution starts, so the levels found differ only within its
+    tolerance.
     """
     (setup["dir"] / f"{name}.raw").unlink(missing_ok=True)
     run_ngspice(setup, name, deck)
-    plot = read_raw(setup["dir"] / f"{name}.raw")[0]
+    return nodeset_lines(setup["dir"] / f"{name}.raw")
+
+
+def nodeset_lines(path):
+    """.nodeset lines for every net of the first plot of the raw file at path."""
+    plot = read_raw(path)[0]
     # every net, less the devices' own internal nodes (m.<instance>#body and the like)
     lines = [f".nodeset {key}={vector.real[0]:.9g}" for key, vector in plot.vectors.items()
              if re.fullmatch(r"v\([\w.#\[\]/]+\)", key) and not key.startswith("v(m.")]
     if not lines:
-        raise BenchError(f"{name}.raw has no node voltages")
+        raise BenchError(f"{path.name} has no node voltages")
     return "\n".join(lines)
 
 

@@ -1,16 +1,17 @@
 """Loop trim: f0 of the loop code nearest 1.0 MHz, with kbq_dac on the loop's code.
 
-Each loop code costs an operating point and an AC run, about 6.5 s at the range-end crossings,
-so not all 128 are run. The first run takes codes 0, 64 and 127; f0 rises with the code and
-bends a little, so a quadratic through those three places the target within a code or two.
-Later runs take the codes around that place, three at a time, until two neighbouring codes
-straddle 1.0 MHz; the nearest of all measured codes is the answer.
+Not all 128 codes are run. The first run takes codes 0, 64 and 127, each operating point
+from a cold start (about 6 s with gmin stepping at the range-end crossings, and an AC run of
+about 1 s). f0 rises with the code and bends a little, so a quadratic through those three
+places the target within a code or two. Later runs take the codes around that place, three
+at a time and each started from the levels at code 64, until two neighbouring codes straddle
+1.0 MHz; the nearest of all measured codes is the answer.
 """
 
 import numpy as np
 
 from harness import (BenchError, alter_loop_code, check_bias, corner, echoed, filter_deck,
-                     filter_fit, main, run_ngspice)
+                     filter_fit, main, nodeset_lines, run_ngspice)
 from karbiquad import best_code, read_raw
 from trim import TARGET_HZ
 
@@ -18,13 +19,16 @@ FIRST = (0, 64, 127)
 RUNS = 4  # runs of three codes after the first, before the search gives up
 
 
-def responses(setup, codes, name):
+def responses(setup, codes, name, start="", keep=None):
+    """Fits of the filter at each loop code; start holds .nodeset lines for every operating
+    point, and the operating point at loop code keep is written to start.raw for later runs."""
     steps = []
     for code in codes:
-        steps += [alter_loop_code(code), "op", 'echo "ncore = $&v(xdut.xbias.ncore)"',
-                  "ac dec 40 100k 10meg", f"write {name}.raw v(out) v(srcp) v(srcn)"]
+        steps += [alter_loop_code(code), "op", 'echo "ncore = $&v(xdut.xbias.ncore)"']
+        steps += ["write start.raw all"] if code == keep else []
+        steps += ["ac dec 40 100k 10meg", f"write {name}.raw v(out) v(srcp) v(srcn)"]
     deck = filter_deck(f"karbiquad loop trim, {name}", setup, 0, "set appendwrite\n" + "\n".join(steps),
-                       loop_code=codes[0], loop_select=1)
+                       extra=start, loop_code=codes[0], loop_select=1)
     (setup["dir"] / f"{name}.raw").unlink(missing_ok=True)
     log = run_ngspice(setup, name, deck)
     for code, vcore in zip(codes, echoed(log, "ncore")):
@@ -59,14 +63,18 @@ def placed(f0):
 
 def figures():
     setup = corner()
-    fits = responses(setup, list(FIRST), "first")
+    # the later runs start every operating point from the levels at loop code 64
+    # (harness.nodesets), written by the first
+    (setup["dir"] / "start.raw").unlink(missing_ok=True)
+    fits = responses(setup, list(FIRST), "first", keep=64)
+    start = nodeset_lines(setup["dir"] / "start.raw")
     f0 = {code: fit.f0 for code, fit in fits.items()}
     centre = placed(f0)
     batch = [code for code in (centre - 1, centre, centre + 1) if 0 <= code < 128]
     for run in range(1, RUNS + 1):
         new = [code for code in batch if code not in fits]
         if new:
-            fits.update(responses(setup, new, f"near{run}"))
+            fits.update(responses(setup, new, f"near{run}", start))
             f0.update({code: fits[code].f0 for code in new})
         if straddled(f0) is not None or not f0[0] <= TARGET_HZ <= f0[127]:
             break

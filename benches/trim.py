@@ -4,7 +4,7 @@ best code."""
 import numpy as np
 
 from harness import (BenchError, alter_code, check_bias, corner, echoed, filter_deck, filter_fit,
-                     main, run_ngspice)
+                     main, nodesets, run_ngspice)
 from karbiquad import best_code, integrate_noise, read_raw, thd_dbc
 from karbiquad.measure import MeasureError
 
@@ -16,12 +16,16 @@ THD_PERIODS = 10
 
 
 def search(setup):
+    # every code's operating point starts from code 8's levels (harness.nodesets)
+    start = nodesets(setup, "start", filter_deck("karbiquad trim search, code 8", setup, 8,
+                                                 "op\nwrite start.raw all"))
     steps = []
     for code in range(16):
         steps += [alter_code(code), "op", 'echo "ncore = $&v(xdut.xbias.ncore)"',
                   'echo "z1dc = $&v(xdut.z1)"', 'echo "z2dc = $&v(xdut.z2)"',
                   "ac dec 40 100k 10meg", "write search.raw v(out) v(srcp) v(srcn)"]
-    deck = filter_deck("karbiquad trim search", setup, 0, "set appendwrite\n" + "\n".join(steps))
+    deck = filter_deck("karbiquad trim search", setup, 0, "set appendwrite\n" + "\n".join(steps),
+                       extra=start)
     (setup["dir"] / "search.raw").unlink(missing_ok=True)
     log = run_ngspice(setup, "search", deck)
     for code, vcore in enumerate(echoed(log, "ncore")):
