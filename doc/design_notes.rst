@@ -450,6 +450,13 @@ The mode stays, since it is the kit's. The fixes take the sweeps out of the larg
   through gmin stepping at every point there (hand runs of one code each), and the bench
   took 1073 s at ff_hot with 13-point sweeps. A quasi-static ramp in one transient a code,
   whose steps each start from the last, would need one cold start a code; not tried yet.
+- Operating points alone pay the same: about 6 s each at the range-end crossings with gmin
+  stepping. The trim search starts its 16 from code 8's levels, written by a short run
+  before it: at tt the search takes 37 s and only 2 of its 16 points need gmin stepping,
+  with the same figures (f0 1002.55 kHz, Q 2.01137 at code 8); at ff_hot 11 of 16 still do
+  and the search takes about as long as before (98 s). The loop trim's later runs start from
+  the levels at loop code 64 that its first run writes: three codes in 3.8 s instead of
+  23.4 s in a hand run at ff, res and cap high, 85 C.
 
 Turn-on after en
 ----------------
