@@ -3,7 +3,7 @@ CONFIG := signoff/karbiquad.toml
 CORNER ?= tt
 BENCH ?= trim
 
-.PHONY: all setup demo test sim signoff layout picture crossings records datasheet clean
+.PHONY: all setup demo test sim signoff layout picture crossings records loop-yield datasheet clean
 
 all: demo
 
@@ -40,6 +40,12 @@ crossings:
 # the model bench at the seven crossings, for the datasheet's tuning record
 records:
 	$(MAKE) crossings BENCHES=model
+
+# the tuning loop on 30 mismatch samples at the two range-end crossings, outside CI: about
+# 23 minutes a run, so some 23 CPU-hours in all
+loop-yield: layout
+	signoff sim crossings/loop.toml tune --samples 30 --corner ff_rc_high_hot,ss_rc_low_cold \
+		-j $(or $(CORES),4) --out build/loop_yield
 
 # needs build/signoff from `make signoff` (and the kbq_vdba1 sign-off) and `make records`
 datasheet:
