@@ -3,8 +3,9 @@ abort and tune benches.
 
 The filter is transistors. kbq_tune (rtl/kbq_tune.sv, compiled by Icarus into the run folder)
 runs in d_cosim; its outputs reach osc, loop_select and loop0 to loop6 through the bench's pin
-drivers, and the comparator's cmp enters through an adc_bridge whose delay is set. clk is
-32.768 kHz from a pin driver with real edges, its first rising edge at 15.3 us. en rises with
+drivers, and the comparator's cmp enters through an adc_bridge whose delay is set and whose one
+threshold lies at half the supply. clk is 32.768 kHz from a pin driver with real edges, its
+first rising edge at 15.3 us, and enters through the same bridge. en rises with
 the supply ramp (0 to 10 us) and rst_n at 20 us, after one clk edge with it low, so that the
 logic's flops are reset in simulation as in the part; the reset is released on the second clk
 edge after it (76.3 us). cal rises at 110 us, after the cal synchroniser, which is reset high,
@@ -28,7 +29,7 @@ RESET_CODE = 32      # pin code 8: 12 + 32/4 = 20 LSB
 # a bus most significant bit first
 INPUTS = ["clk", "rst_n", "cal", "auto", "en", "cmp"]
 OUTPUTS = ["done", "osc", "loop_select"] + [f"loop{bit}" for bit in range(6, -1, -1)]
-SAVED = ["en", "cmp", "osc", "done_d", "loop_select"] + [f"loop{bit}" for bit in range(7)]
+SAVED = ["cmp", "osc", "done_d", "loop_select"] + [f"loop{bit}" for bit in range(7)]
 
 
 def compile_logic(folder):
@@ -83,9 +84,14 @@ vauto autoin 0 {auto * vdd}
 xauto autoin auto vdrv 0 kbq_pin_driver
 
 * LOGIC
-* Thresholds at a third and two thirds of the supply; the bridges' delays are set to the
-* 1 ns of a sky130_fd_sc_hd input or output buffer rather than left at their defaults.
-.model tologic adc_bridge(in_low={vdd / 3:.4f} in_high={2 * vdd / 3:.4f} rise_delay=1n fall_delay=1n)
+* The input bridge switches at half the supply, with in_low equal to in_high. Between the two
+* an adc_bridge gives an unknown, and Icarus takes 0 to x and then x to 1 as two rising edges:
+* with thresholds at a third and two thirds of the supply, every clk or cmp edge that had a
+* time point inside that band was seen twice (design notes, "One whole calibration in
+* ngspice"). A CMOS input has one switching level and gives no unknown. The bridges' delays
+* are set to the 1 ns of a sky130_fd_sc_hd input or output buffer rather than left at their
+* defaults.
+.model tologic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1n fall_delay=1n)
 .model fromlogic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=1n t_fall=1n)
 .model tune d_cosim simulation="ivlng" sim_args=["{vvp}"]
 ain [{' '.join(INPUTS)}] [{digital_in}] tologic
@@ -101,8 +107,14 @@ xmix cm cm inp inn kbq_mixer
 xdut vdd 0 en code0 code1 code2 code3 loop_select loop0 loop1 loop2 loop3 loop4 loop5 loop6 osc cmp inp inn out karbiquad
 cload out 0 1p
 
+* ngspice lowers trtol from 7 to 1 for the whole circuit when it holds XSPICE devices. Here
+* those are the bridges and d_cosim, which integrate nothing, so the filter keeps the default
+* of the benches without them (xtrtol): a whole calibration at tt chose the same code, with
+* the same f0 and window counts within one edge, at 7 as at 1, in 56 % of the time. The
+* maximum step of 20 ns is 50 points a cycle at 1 MHz.
 .control
 set num_threads=1
+set xtrtol=7
 save {vectors} v(xdut.xbias.ncore)
 tran 10n {stop} 0 {step}
 write {title}.raw
@@ -111,10 +123,10 @@ write {title}.raw
 """
 
 
-def simulate(setup, title, stop, **options):
+def simulate(setup, title, stop, minutes=40, **options):
     """Compile the logic, run the deck, return its transient plot."""
     vvp = compile_logic(setup["dir"])
-    run_ngspice(setup, title, deck(setup, vvp.name, title, stop, **options), minutes=40)
+    run_ngspice(setup, title, deck(setup, vvp.name, title, stop, **options), minutes=minutes)
     try:
         plot = read_raw(setup["dir"] / f"{title}.raw")[0]
     except RawFileError as error:

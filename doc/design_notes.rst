@@ -681,20 +681,84 @@ One whole calibration in ngspice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 benches/tune.py runs one whole calibration of the transistor filter with kbq_tune in d_cosim
-and then fits f0 at the code that the loop chose. It is not yet in a configuration: a trial
-run at tt (a scratch configuration that includes signoff/karbiquad.toml and adds the bench,
-``signoff sim ... tune --corner tt -j 1``, 2026-12-25) took 38 minutes for its 1.6 ms. It ended
-at loop code 23, f0 891 kHz, against the 960 to 1040 kHz of tune_f0. The cmp edges of the
-trials, counted from the saved waveform over each window, were 167, 120, 95, 108, 102, 105 and
-106 at codes 64, 32, 16, 24, 20, 22 and 23 (target 119), so the search should have kept code
-24 and gone on to 28, 30 and 31; the RTL alone in Icarus with an oscillator of the same
-frequencies does exactly that. In the filter run the first trial code also lasted five clk
-periods instead of six. The logic in d_cosim therefore saw at least one clk edge, or counted
-cmp edges, that the waveform does not hold. ngspice's d_cosim states that it cannot abandon a
-time step, and the whole filter rejects many steps while it oscillates; the same logic with
-simple sources around it in ngspice keeps the six periods. The cure is not found yet: feeding
-clk from a digital source instead of an adc_bridge is the next thing to try. tune_f0 stays on
-the pending list.
+and then fits f0 at the code that the loop chose. Its first trial run at tt (a scratch
+configuration that includes signoff/karbiquad.toml and adds the bench, ``signoff sim ... tune
+--corner tt -j 1``, 2026-12-25) took 38 minutes for its 1.6 ms. It ended at loop code 23, f0
+891 kHz, against the 960 to 1040 kHz of tune_f0. The cmp edges of the trials, counted from the
+saved waveform over each window, were 167, 120, 95, 108, 102, 105 and 106 at codes 64, 32, 16,
+24, 20, 22 and 23 (target 119), so the search should have kept code 24 and gone on to 28, 30
+and 31; the RTL alone in Icarus with an oscillator of the same frequencies does exactly that.
+The first trial code also lasted five clk periods instead of six.
+
+Cause: the unknown band of the input bridge, not the logic. clk and cmp entered the logic
+through an adc_bridge with in_low at a third and in_high at two thirds of the supply. At a time
+point between the two the bridge gives an unknown, which d_cosim hands to Icarus as x, and
+Verilog takes 0 to x and then x to 1 as two rising edges (and 1 to x to 0 as two falling ones).
+Every clk or cmp edge with a time point inside the band was therefore seen twice. The debugging
+run shows it: the bench's deck with a copy of the logic, compiled into the run folder, that
+printed each change of clk with the number of cmp edges it had counted, stopped at 420 us (run
+dbgband: ``signoff sim`` of the scratch configuration at tt, 2026-12-25). clk went 0, x, 1 at
+289.92 us, where the saved waveform holds one point at 1.03 V, and the phase counter took two
+steps there, so the first window lasted three clk periods and closed on 150 counts. Up to the
+decision at 350.96 us the logic had counted 235 rising edges of cmp: the waveform's 199 and the
+36 of them that hold a point in the band. In the first trial run's waveform cmp crosses the
+band in 1.2 ns (median; up to 4.6 ns), and 170 of its 1152 rising edges hold a point inside it;
+between clk edges 1 and 5 of the trial at code 24 it holds 108 edges and 21 of them in the
+band, 129 in all, which is why the loop dropped that bit. A hardware input has one switching
+level and shows no such edge; this was the bench's.
+
+Not the cause: that d_cosim cannot abandon a time step. It queues the bridges' events, hands
+them to Icarus only once ngspice has accepted the step and drops those later than a rejected
+step's time; each extra edge that the logic saw in run dbgband lies on an accepted point in
+the band.
+
+Fix: the input bridge has one threshold at half the supply (in_low equal to in_high), so it
+never gives an unknown. clk still comes from a pin driver with real edges, cmp from the
+comparator through the bridge with its 1 ns delay, the logic's outputs still reach the filter
+through pin drivers, and the filter is transistors. The same debugging run with the fix,
+stopped at 560 us (run dbgone, 2026-12-25), kept six clk periods a trial and counted 167 at
+code 64 and 120 at code 32. At each of its 36 clk edges the logic's count of cmp edges equalled
+the waveform's rising crossings of half the supply before it (each crossing taken at its first
+point past the threshold, plus the bridge's 1 ns).
+
+Time. With XSPICE devices in the circuit ngspice lowers trtol from 7 to 1 for the whole
+circuit; the filter then took 82 points a cycle of the oscillation, 44 of them at the 20 ns
+maximum step and the rest after the edges of cmp. The XSPICE devices here are the bridges and
+d_cosim, which integrate nothing, so the deck keeps the default of the benches without them
+(``set xtrtol=7``): 54 points a cycle, 47 at 20 ns. The maximum step stays at 20 ns, 50 points
+a cycle at 1 MHz, at which the trapezoidal rule's phase error, (omega h)^2/12, makes an
+oscillation 0.13 % slow (0.15 of the 119 counts). Two whole calibrations at tt with the fix ran
+side by side on 2026-12-25: run tune1, the bench as committed (``signoff sim`` of the scratch
+configuration, ``tune --corner tt -j 1``), and run tunea, a copy with trtol left at 1 and the
+debugging logic:
+
+=====================================  ===========================  ===========================
+figure                                 tune1 (trtol 7)              tunea (trtol 1)
+=====================================  ===========================  ===========================
+trial codes                            64 32 16 24 28 30 31         64 32 16 24 28 30 31
+cmp edges a window, waveform (*)       167 120 95 108 114 117 119   167 120 96 108 114 117 119
+counts that the logic took                                          167 120 96 108 114 117 119
+loop code                              31                           31
+f0 at that code (kHz)                  991.99                       991.99
+Q                                      2.007                        2.007
+osc rising to done (us)                1312.3                       1312.3
+cmp edges from osc rising to done      1278                         1278
+calibration-only current (uA)          3.640                        3.645
+time points                            83525                        119926
+wall time (min)                        23.3                         41.5
+=====================================  ===========================  ===========================
+
+(*) rising crossings of half the supply between clk edges 1 and 5 of each trial; the logic's
+window opens and closes two cmp edges later, through its synchroniser. Only the debugging copy
+of the logic printed its counts.
+
+The search now takes the codes that the waveform's counts call for, and ends at code 31,
+whose window held exactly the target of 119 counts, against 117 at code 30. tune_f0 is met at
+tt: 992.0 kHz, with kbq_bias, kbq_osc and kbq_comp from their schematics. The abort bench with
+the fix (``signoff sim signoff/karbiquad.toml abort --corner tt -j 1``, 2026-12-25) still gives
+osc rising at 198.4 us, 96 edges of cmp before the pulse, osc falling 76.0 us after it, done
+low and loop code 32 (failures 0), in 4.3 minutes. The tune bench is still outside the
+configuration; ss_cold and ff_hot have not been run.
 
 kbq_comp, the calibration comparator
 ------------------------------------
@@ -1024,5 +1088,6 @@ the other configurations beside it):
 
 Tried: the configurations side by side (five cores for the filter, three for the yield run,
 one for each block). Not tried yet: a shorter loop-trim search for the yield run, mending
-the offstate bench's floating nodes, and running the DAC's DRC once. The tune bench (38
-minutes a corner) is not in CI at all.
+the offstate bench's floating nodes, and running the DAC's DRC once. The tune bench (23
+minutes at tt since its deck keeps trtol at 7; "One whole calibration in ngspice") is not in
+CI at all.

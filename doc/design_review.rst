@@ -170,7 +170,9 @@ rest by hand.
        not 122), and the ratio is printed at every corner
      - osc bench (ratio per code and corner; the design ratio 0.97817 in benches/core.spice
        gives a target count of 119); the tune bench (benches/tune.py, one whole calibration
-       with the logic in d_cosim) is built but not yet in CI, and tune_f0 stays pending
+       with the logic in d_cosim) meets tune_f0 at tt (992.0 kHz at loop code 31, design
+       notes, "One whole calibration in ngspice") but is not yet in CI, and tune_f0 stays
+       pending
    * - R18
      - vref alone cannot give 30 dB of supply rejection: with the vref path removed the other
        paths still give between -38.7 and -24.2 dB at the output at 1 MHz.
