@@ -33,7 +33,7 @@ def mean_between(time, signal, start, stop):
 def body():
     setup = corner()
     vdd = setup["vdd"]
-    plot = simulate(setup, "tune", STOP_S, minutes=60, auto=1, save=["i(vdd)"])
+    plot = simulate(setup, "tune", STOP_S, minutes=60, auto=1, save=["i(vdd)", "v(xdut.w1)"])
     time = plot.axis.real
     osc_rises = crossings(plot, "osc", vdd / 2, CAL_S, STOP_S)
     if len(osc_rises) != 1:
