@@ -51,6 +51,7 @@ class Run:
             raise DatasheetError(f"{self.spec} has no values.csv: run `make signoff` first")
         with open(self.spec / "values.csv", newline="") as handle:
             self.rows = list(csv.DictReader(handle))
+        self.blocks = Path(blocks)
         self.areas = {}
         for cell in DRAWN:
             report = Path(blocks) / cell / "report.json"
@@ -165,6 +166,77 @@ def characteristics(run):
     lines.append(("output offset sigma", "30 mismatch samples, code 8", "", fmt(offset, 2), "",
                   "mV", "extracted"))
     return per, lines
+
+
+# key: bench, printed name, digits, unit, condition
+TUNING = [
+    ("f0 after calibration", "one whole calibration, logic in d_cosim", "tune", "f0_khz", 1,
+     "kHz"),
+    ("loop code chosen", "", "tune", "loop_code", 0, ""),
+    ("Q at that code", "", "tune", "q", 2, ""),
+    ("calibration time", "osc rising to done rising", "tune", "cal_time_us", 0, "us"),
+    ("calibration-only current", "mean while osc is high, less that after done", "tune",
+     "cal_current_ua", 2, "uA"),
+    ("oscillation start", "to 90 % of its amplitude, loop codes 0, 64 and 127", "osc",
+     "start_us", 1, "us"),
+    ("oscillation over AC f0", "mean of loop codes 0, 64 and 127", "osc", "ratio", 4, ""),
+    ("frequency error", "after the design ratio, worst of those codes", "osc",
+     "freq_error_pct", 2, "%"),
+    ("w1 amplitude", "largest of those codes", "osc", "amplitude_w1_mv", 1, "mV"),
+]
+
+
+def tuning_rows(run):
+    lines = []
+    for name, condition, bench, figure, digits, unit in TUNING:
+        low, typical, high = spread({c: run.figure(bench, figure, c) for c in CORNERS})
+        lines.append((name, condition, fmt(low, digits), fmt(typical, digits), fmt(high, digits),
+                      unit, "extracted"))
+    return lines
+
+
+def logic_rows(run):
+    """The tuning logic through the stock OpenROAD flow, from the flow bench's own reports."""
+    at = "tt"  # the flow bench runs once and reads its own slow and fast corners
+    figure = lambda name: run.figure("flow", name, at)  # noqa: E731
+    return [
+        ("standard-cell area", "sky130_fd_sc_hd, routed", fmt(figure("area_um2"), 0), "um2"),
+        ("leakage", "slow corner (ss, 1.60 V, 100 C)", fmt(figure("leakage_slow_nw"), 0), "nW"),
+        ("leakage", "fast corner (ff, 1.95 V, -40 C)", fmt(figure("leakage_fast_nw"), 1), "nW"),
+        ("setup slack", "slow corner, 5 % derate", fmt(figure("setup_slack_slow_ns"), 2), "ns"),
+        ("hold slack", "fast corner, 5 % derate", fmt(figure("hold_slack_fast_ns"), 2), "ns"),
+    ]
+
+
+def loop_yield(blocks):
+    """Worst f0 of the static loop trim over mismatch, from the yield configuration's run."""
+    path = Path(blocks) / "yield" / "spec" / "values.csv"
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing: run `signoff run signoff/yield.toml`")
+    with open(path, newline="") as handle:
+        values = [float(row["value"]) for row in csv.DictReader(handle) if row["row"] == "f0_loop"]
+    if len(values) != 60:
+        raise DatasheetError(f"{path} holds {len(values)} f0_loop values, not 60")
+    return min(values), max(values)
+
+
+def plot_calibration(run):
+    plot = read_raw(run.folder("tune", "tt") / "tune.raw")[0]
+    time = plot.axis.real
+    vdd = float(np.max(plot["v(osc)"].real))
+    code = sum((plot[f"v(loop{bit})"].real > vdd / 2).astype(int) << bit for bit in range(7))
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    top.step(time * 1e3, code, where="post", color="k", lw=1)
+    top.set_ylabel("loop code")
+    top.set_ylim(-4, 131)
+    top.grid(True, lw=0.3)
+    bottom.plot(time * 1e3, plot["v(xdut.w1)"].real, color="tab:blue", lw=0.3)
+    bottom.set_ylabel("w1 (V)")
+    bottom.set_xlabel("time (ms)")
+    bottom.grid(True, lw=0.3)
+    top.set_title("one calibration at tt: the logic's loop code and the oscillation at w1",
+                  fontsize=9)
+    save(figure, "datasheet_calibration.png")
 
 
 def rst_table(header, rows):
@@ -321,16 +393,16 @@ def area_estimate(run):
     """Plates, resistor bodies and gates of the parts not drawn yet, from their netlists, and
     the drawn blocks' areas from their sign-off."""
     mim = resistor = gates = 0.0
-    for name in ("karbiquad", "kbq_bias"):
+    for name in ("karbiquad", "kbq_bias", "kbq_osc", "kbq_comp"):
         text = (ROOT / "cells" / f"{name}.spice").read_text()
         for w, l in re.findall(r"cap_mim_m3_1 w=(\S+) l=(\S+)", text):
             mim += (float(w) + 3) * (float(l) + 3)  # 1.5 um around each plate
-        for w, l in re.findall(r"res_high_po w=(\S+) l=(\S+)", text):
+        for w, l in re.findall(r"res_x?high_po w=(\S+) l=(\S+)", text):
             resistor += 3 * (float(w) + 1.1) * float(l)  # serpentine: body, spacing, heads
         for w, l in re.findall(r"[np]fet_01v8 w=(\S+) l=(\S+)", text):
             gates += (float(w) + 1) * (float(l) + 1.2) * 2  # device, contacts and wiring
-    area = {"MIM capacitors, estimate": mim, "res_high_po, estimate": resistor,
-            "kbq_bias devices, estimate": gates}
+    area = {"MIM capacitors, estimate": mim, "poly resistors, estimate": resistor,
+            "kbq_bias, kbq_osc and kbq_comp devices, estimate": gates}
     area.update({f"{cell}, drawn": value for cell, value in run.areas.items()})
     return area
 
@@ -366,8 +438,18 @@ def write(run, crossings, label, records_label):
                            [("total", f"{sum(area.values()):.0f}")])
     cross = rst_table(("crossing", "f0 of codes 0 to 15 (kHz)", "code", "f0 (kHz)", "Q",
                        "gain (dB)", "noise (uVrms)", "f0 error (%)"), crossing_rows(crossings))
+    plot_calibration(run)
+    tuning = rst_table(("parameter", "condition", "min", "typ", "max", "unit", "source"),
+                       tuning_rows(run))
+    logic = rst_table(("parameter", "condition", "value", "unit"), logic_rows(run))
+    low, high = loop_yield(run.blocks)
+    ratio = re.search(r"^\.csparam osc_ratio=(\S+)$", (ROOT / "benches" / "core.spice").read_text(),
+                      re.M)
+    if not ratio:
+        raise DatasheetError("benches/core.spice has no osc_ratio")
     text = TEMPLATE.format(run=label, records=records_label, table=table, area=area_table,
-                           crossings=cross)
+                           crossings=cross, tuning=tuning, logic=logic, ratio=ratio[1],
+                           yield_low=f"{low:.1f}", yield_high=f"{high:.1f}")
     (DOC / "datasheet.rst").write_text(text)
 
 
@@ -381,9 +463,11 @@ wake-up receiver, on SKY130 at 1.8 V. Two voltage differencing buffered amplifie
 a PMOS-input differential flipped voltage follower transconductor with an NMOS source follower,
 form the two-VDBA biquad in its bandpass connection with two grounded MIM capacitors and one
 grounded poly resistor. A constant-gm bias makes the transconductances follow 1/R, and a 4-bit
-current DAC trims the remaining RC spread; a 7-bit loop code on the same DAC is there for an
-on-chip tuning loop. vref comes from the bias rather than from vdd, and the input quads sit
-in an n-well fed from vdd through an RC filter.
+current DAC trims the remaining RC spread, from its 4-bit pin code or from the 7-bit loop
+code that the tuning logic sets by calibration: the biquad then oscillates at its own
+natural frequency (kbq_osc), and a comparator (kbq_comp) squares it for the logic's counter.
+vref comes from the bias rather than from vdd, and the input quads sit in an n-well fed from
+vdd through an RC filter.
 
 ::
 
@@ -407,8 +491,8 @@ Every figure below comes from {run}, unless its line says otherwise. The corners
 res and cap low); min and max are over those three, typ is tt. Each figure is tagged:
 
 - extracted: the whole filter in ngspice with kbq_vdba1, kbq_vdba2, kbq_dac and kbq_outbuf
-  from their extracted layouts and kbq_bias from its schematic (with junction areas and
-  estimated wire loads);
+  from their extracted layouts and kbq_bias, kbq_osc and kbq_comp from their schematics
+  (with junction areas and estimated wire loads);
 - model: the Python model (``karbiquad/model.py``) with its parameters from the block benches
   of the same run and corner (the model bench, ``benches/model.py``).
 
@@ -424,6 +508,7 @@ code0 to code3  CMOS input, static  tuning code, code3 is the most significant b
 loop_select     CMOS input, static  0: the DAC takes code0 to code3; 1: loop0 to loop6
 loop0 to loop6  CMOS input, static  the tuning loop's code, 12 + L/4 LSB
 osc             CMOS input          1 turns the filter into its calibration oscillator; 0 in use
+cmp             CMOS output         the oscillation squared against vref, for the logic's count
 inp             input               bandpass input through the mixer's 5 kOhm half
 inn             input               the mixer's other half, left open
 out             output              near vref (0.20 to 0.25 V), drives 1 pF
@@ -438,7 +523,7 @@ The passband gain is that from the differential input, of which the bandpass con
 the inp half. The input-referred noise is the output noise over that gain. The offset is from
 30 fixed-seed mismatch samples at tt. The model's THD comes from cubic fits of each block's DC
 transfer at the filter's own operating point; its second harmonic is that of VDBA2 carrying
-R's DC current (see the design notes). PSRR is the project's own row (at least 30 dB at every
+R's DC current (see the design notes). PSRR is the project's own row (at least 40 dB at every
 corner), not one of the specification's.
 
 Curves
@@ -462,12 +547,39 @@ specification's limit of -35 dBc.
 
 .. image:: datasheet_startup.png
 
+Self-calibration
+----------------
+
+With ``osc`` high the biquad oscillates at its own natural frequency, and the tuning logic
+(``rtl/kbq_tune.sv``) counts the comparator's rising edges over four periods of a 32.768 kHz
+clock and sets the loop code by successive approximation; ``done`` rises at the end. The
+oscillation runs below the bandpass f0 at the same code, since VDBA2's n input then sits at
+vref; the logic's target count takes the design ratio of {ratio}, measured once at tt. The
+figures below are from the same run: the whole filter in transistors with the logic in
+d_cosim (the tune bench), and the oscillator alone at loop codes 0, 64 and 127 (the osc
+bench).
+
+{tuning}
+
+.. image:: datasheet_calibration.png
+
+Over 30 mismatch samples at each of the two range-end crossings (ff, res and cap high, 85 C,
+and ss, res and cap low, -20 C) the loop code nearest 1.0 MHz gives f0 from {yield_low} to
+{yield_high} kHz (the yield configuration of the same run, each code's f0 from an AC fit).
+That is the reach of the loop's code over mismatch, not the closed loop's yield, which
+``make loop-yield`` runs outside CI.
+
+The tuning logic through the stock OpenROAD flow (``flow/flow.sh``, platform sky130hd),
+from the flow's own reports in the same run:
+
+{logic}
+
 Layout and area
 ---------------
 
 kbq_vdba1, kbq_vdba2, kbq_outbuf and kbq_dac are drawn by their scripts in ``layout/``, and
 their areas come from the sign-off of their own configurations (``signoff/CELL.toml``) in the
-same run. kbq_bias and the top level's C1, C2 and R are not drawn yet; their area is an
+same run. kbq_bias, kbq_osc, kbq_comp and the top level's C1, C2 and R are not drawn yet; their area is an
 estimate from the netlists (each MIM plate with 1.5 um around it, each poly resistor body at
 three times its area for a serpentine, every other device at twice its gate and contact
 extent), reported and not bound.

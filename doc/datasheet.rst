@@ -8,9 +8,11 @@ wake-up receiver, on SKY130 at 1.8 V. Two voltage differencing buffered amplifie
 a PMOS-input differential flipped voltage follower transconductor with an NMOS source follower,
 form the two-VDBA biquad in its bandpass connection with two grounded MIM capacitors and one
 grounded poly resistor. A constant-gm bias makes the transconductances follow 1/R, and a 4-bit
-current DAC trims the remaining RC spread; a 7-bit loop code on the same DAC is there for an
-on-chip tuning loop. vref comes from the bias rather than from vdd, and the input quads sit
-in an n-well fed from vdd through an RC filter.
+current DAC trims the remaining RC spread, from its 4-bit pin code or from the 7-bit loop
+code that the tuning logic sets by calibration: the biquad then oscillates at its own
+natural frequency (kbq_osc), and a comparator (kbq_comp) squares it for the logic's counter.
+vref comes from the bias rather than from vdd, and the input quads sit in an n-well fed from
+vdd through an RC filter.
 
 ::
 
@@ -29,12 +31,13 @@ in an n-well fed from vdd through an RC filter.
 Sources
 -------
 
-Every figure below comes from the CI run on a fresh clone of commit aa756f8 on 2026-12-25 (bash .ci/run), unless its line says otherwise. The corners are tt
+Every figure below comes from the CI run of commit 3420161 on a fresh clone (bash .ci/run, 2026-12-25), unless its line says otherwise. The corners are tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
 res and cap low); min and max are over those three, typ is tt. Each figure is tagged:
 
-- extracted: the whole filter in ngspice with kbq_vdba1 from its extracted layout and the other
-  blocks from their schematics (with junction areas and estimated wire loads);
+- extracted: the whole filter in ngspice with kbq_vdba1, kbq_vdba2, kbq_dac and kbq_outbuf
+  from their extracted layouts and kbq_bias, kbq_osc and kbq_comp from their schematics
+  (with junction areas and estimated wire loads);
 - model: the Python model (``karbiquad/model.py``) with its parameters from the block benches
   of the same run and corner (the model bench, ``benches/model.py``).
 
@@ -49,6 +52,8 @@ en              CMOS input          1 runs the filter, 0 turns every current off
 code0 to code3  CMOS input, static  tuning code, code3 is the most significant bit
 loop_select     CMOS input, static  0: the DAC takes code0 to code3; 1: loop0 to loop6
 loop0 to loop6  CMOS input, static  the tuning loop's code, 12 + L/4 LSB
+osc             CMOS input          1 turns the filter into its calibration oscillator; 0 in use
+cmp             CMOS output         the oscillation squared against vref, for the logic's count
 inp             input               bandpass input through the mixer's 5 kOhm half
 inn             input               the mixer's other half, left open
 out             output              near vref (0.20 to 0.25 V), drives 1 pF
@@ -57,38 +62,39 @@ out             output              near vref (0.20 to 0.25 V), drives 1 pF
 Electrical characteristics
 --------------------------
 
-=======================  =========================================  =====  ======  ======  =====  =========
-parameter                condition                                  min    typ     max     unit   source   
-=======================  =========================================  =====  ======  ======  =====  =========
-f0 after trim            best of the 16 codes                       998.1  1010.4  1020.0  kHz    extracted
-trimmed code                                                        4      8       12             extracted
-Q                        trimmed code                               1.94   2.00    2.07           extracted
-passband gain            from vinp - vinn, trimmed code             -10.2  -9.8    -9.5    dB     extracted
-f0 at code 0             tuning range                               490    600     765     kHz    extracted
-f0 at code 15            tuning range                               1119   1351    1678    kHz    extracted
-supply current, en high  trimmed code                               11.87  13.50   15.72   uA     extracted
-supply current, en low   DC                                         0.29   0.36    0.86    nA     extracted
-output noise             0.5 to 2 MHz, trimmed code                 138.1  153.3   170.6   uVrms  extracted
-output noise             the same, model                            138.5  153.7   171.0   uVrms  model    
-input-referred noise     output noise over the passband gain        413    475     551     uVrms  extracted
-THD                      30 mVpp differential at f0                 -57.8  -56.7   -55.0   dBc    extracted
-THD                      the same, model                            -58.3  -58.3   -58.0   dBc    model    
-1 dB compression         differential input at f0                   277    331     403     mVpp   model    
-rejection                0.125 and 8 MHz against 1 MHz, code 8      17.9   23.2    23.2    dB     extracted
-PSRR                     at f0, supply against differential input   47.6   49.4    51.8    dB     extracted
-start-up                 bias within 5 % after a 10 us supply ramp  0.00   0.45    2.45    us     extracted
-enable time              bias within 5 % after en rises             1.06   3.22    4.42    us     extracted
-model f0 error           worst of the 16 codes                      0.65   0.67    0.72    %      model    
-model Q error            worst of the 16 codes                      0.5    0.7     0.7     %      model    
-model gain error         worst of the 16 codes                      0.03   0.03    0.04    dB     model    
-output offset sigma      30 mismatch samples, code 8                       4.53            mV     extracted
-=======================  =========================================  =====  ======  ======  =====  =========
+=======================  ===================================================  =====  ======  ======  =====  =========
+parameter                condition                                            min    typ     max     unit   source   
+=======================  ===================================================  =====  ======  ======  =====  =========
+f0 after trim            best of the 16 codes                                 992.0  1002.5  1010.5  kHz    extracted
+trimmed code                                                                  4      8       12             extracted
+Q                        trimmed code                                         1.96   2.01    2.08           extracted
+passband gain            from vinp - vinn, trimmed code                       -10.1  -9.8    -9.5    dB     extracted
+f0 at code 0             tuning range                                         483    593     756     kHz    extracted
+f0 at code 15            tuning range                                         1113   1344    1670    kHz    extracted
+supply current, en high  trimmed code                                         11.87  13.50   15.72   uA     extracted
+supply current, en low   DC                                                   0.38   0.47    1.14    nA     extracted
+output noise             0.5 to 2 MHz, trimmed code                           139.2  154.2   171.4   uVrms  extracted
+output noise             the same, model                                      139.6  154.5   171.7   uVrms  model    
+input-referred noise     output noise over the passband gain                  414    476     551     uVrms  extracted
+THD                      30 mVpp differential at f0                           -57.3  -56.3   -54.2   dBc    extracted
+THD                      the same, model                                      -59.7  -59.5   -58.2   dBc    model    
+1 dB compression         differential input at f0                             275    328     397     mVpp   model    
+rejection                0.125 and 8 MHz against 1 MHz, code 8                20.8   24.7    24.7    dB     extracted
+PSRR                     at f0, supply against differential input             52.6   54.2    56.5    dB     extracted
+start-up                 bias within 5 % after a 10 us supply ramp            0.00   0.00    1.05    us     extracted
+enable time              bias within 5 % after en rises                       2.40   2.42    2.71    us     extracted
+turn-on time             out within 2 mV after en rises, en low 1 us to 1 ms  5.5    5.5     6.3     us     extracted
+model f0 error           worst of the 16 codes                                0.74   0.79    0.84    %      model    
+model Q error            worst of the 16 codes                                0.8    1.0     1.0     %      model    
+model gain error         worst of the 16 codes                                0.04   0.04    0.05    dB     model    
+output offset sigma      30 mismatch samples, code 8                                 4.26            mV     extracted
+=======================  ===================================================  =====  ======  ======  =====  =========
 
 The passband gain is that from the differential input, of which the bandpass connection uses
 the inp half. The input-referred noise is the output noise over that gain. The offset is from
 30 fixed-seed mismatch samples at tt. The model's THD comes from cubic fits of each block's DC
 transfer at the filter's own operating point; its second harmonic is that of VDBA2 carrying
-R's DC current (see the design notes). PSRR is the project's own row (at least 30 dB at every
+R's DC current (see the design notes). PSRR is the project's own row (at least 40 dB at every
 corner), not one of the specification's.
 
 Curves
@@ -112,24 +118,75 @@ specification's limit of -35 dBc.
 
 .. image:: datasheet_startup.png
 
+Self-calibration
+----------------
+
+With ``osc`` high the biquad oscillates at its own natural frequency, and the tuning logic
+(``rtl/kbq_tune.sv``) counts the comparator's rising edges over four periods of a 32.768 kHz
+clock and sets the loop code by successive approximation; ``done`` rises at the end. The
+oscillation runs below the bandpass f0 at the same code, since VDBA2's n input then sits at
+vref; the logic's target count takes the design ratio of 0.97817, measured once at tt. The
+figures below are from the same run: the whole filter in transistors with the logic in
+d_cosim (the tune bench), and the oscillator alone at loop codes 0, 64 and 127 (the osc
+bench).
+
+========================  ==================================================  ======  ======  ======  ====  =========
+parameter                 condition                                           min     typ     max     unit  source   
+========================  ==================================================  ======  ======  ======  ====  =========
+f0 after calibration      one whole calibration, logic in d_cosim             992.0   992.0   997.1   kHz   extracted
+loop code chosen                                                              15      31      48            extracted
+Q at that code                                                                1.95    2.01    2.08          extracted
+calibration time          osc rising to done rising                           1312    1312    1312    us    extracted
+calibration-only current  mean while osc is high, less that after done        2.87    3.64    5.20    uA    extracted
+oscillation start         to 90 % of its amplitude, loop codes 0, 64 and 127  15.6    21.4    23.5    us    extracted
+oscillation over AC f0    mean of loop codes 0, 64 and 127                    0.9765  0.9782  0.9791        extracted
+frequency error           after the design ratio, worst of those codes        -2.32   -2.05   -1.88   %     extracted
+w1 amplitude              largest of those codes                              23.3    27.7    32.7    mV    extracted
+========================  ==================================================  ======  ======  ======  ====  =========
+
+.. image:: datasheet_calibration.png
+
+Over 30 mismatch samples at each of the two range-end crossings (ff, res and cap high, 85 C,
+and ss, res and cap low, -20 C) the loop code nearest 1.0 MHz gives f0 from 990.5 to
+1008.0 kHz (the yield configuration of the same run, each code's f0 from an AC fit).
+That is the reach of the loop's code over mismatch, not the closed loop's yield, which
+``make loop-yield`` runs outside CI.
+
+The tuning logic through the stock OpenROAD flow (``flow/flow.sh``, platform sky130hd),
+from the flow's own reports in the same run:
+
+==================  ===============================  =====  ====
+parameter           condition                        value  unit
+==================  ===============================  =====  ====
+standard-cell area  sky130_fd_sc_hd, routed          4820   um2 
+leakage             slow corner (ss, 1.60 V, 100 C)  3025   nW  
+leakage             fast corner (ff, 1.95 V, -40 C)  4.2    nW  
+setup slack         slow corner, 5 % derate          8.90   ns  
+hold slack          fast corner, 5 % derate          0.18   ns  
+==================  ===============================  =====  ====
+
 Layout and area
 ---------------
 
-kbq_vdba1 is drawn by ``layout/kbq_vdba1.py``; its area comes from the sign-off of
-``signoff/kbq_vdba1.toml`` in the same run. The rest of the filter is not drawn; its area is an
+kbq_vdba1, kbq_vdba2, kbq_outbuf and kbq_dac are drawn by their scripts in ``layout/``, and
+their areas come from the sign-off of their own configurations (``signoff/CELL.toml``) in the
+same run. kbq_bias, kbq_osc, kbq_comp and the top level's C1, C2 and R are not drawn yet; their area is an
 estimate from the netlists (each MIM plate with 1.5 um around it, each poly resistor body at
 three times its area for a serpentine, every other device at twice its gate and contact
 extent), reported and not bound.
 
-================  ==========
-part              area (um2)
-================  ==========
-MIM capacitors    16265     
-res_high_po       10497     
-other devices     8365      
-kbq_vdba1, drawn  639       
-total             35765     
-================  ==========
+================================================  ==========
+part                                              area (um2)
+================================================  ==========
+MIM capacitors, estimate                          18543     
+poly resistors, estimate                          22529     
+kbq_bias, kbq_osc and kbq_comp devices, estimate  5104      
+kbq_vdba1, drawn                                  684       
+kbq_vdba2, drawn                                  701       
+kbq_outbuf, drawn                                 250       
+kbq_dac, drawn                                    3614      
+total                                             51425     
+================================================  ==========
 
 .. image:: layout.png
 
@@ -138,16 +195,17 @@ Tuning at the crossings (model record)
 
 The model of every code at the seven crossings of ``crossings/karbiquad.toml``, from ``make
 records``, which runs the model bench at each crossing outside CI; this table is from
-the model bench at the crossings on commit aa756f8 on 2026-12-25 (doc/crossings.rst; ff_rc_high_cold did not finish). The code is the one that the crossing's own transistor runs pick; the f0 error is
+make records on commit b1fa41b (2026-12-25). The code is the one that the crossing's own transistor runs pick; the f0 error is
 the model's worst over the 16 codes against those runs.
 
 ================  =========================  ====  ========  ====  =========  =============  ============
 crossing          f0 of codes 0 to 15 (kHz)  code  f0 (kHz)  Q     gain (dB)  noise (uVrms)  f0 error (%)
 ================  =========================  ====  ========  ====  =========  =============  ============
-ff_hot_vdd_low    530 to 1199                10    982.5     1.98  -9.8       168            0.69        
-ff_rc_high_hot    449 to 1022                14    985.1     2.07  -9.5       166            0.58        
-ss_cold_vdd_high  697 to 1556                5     995.7     2.01  -9.9       139            0.57        
-ss_hot            621 to 1378                7     985.9     1.97  -9.9       167            0.59        
-ss_rc_low_cold    836 to 1874                2     982.0     1.93  -10.2      142            0.72        
-ss_rc_low_hot     822 to 1801                3     1028.7    1.92  -10.2      171            0.62        
+ff_hot_vdd_low    523 to 1192                11    1019.4    2.02  -9.7       171            0.85        
+ff_rc_high_cold   450 to 1047                14    1008.6    2.14  -9.3       141            0.81        
+ff_rc_high_hot    444 to 1017                15    1016.6    2.10  -9.4       168            0.71        
+ss_cold_vdd_high  688 to 1548                5     986.1     2.02  -9.8       140            0.70        
+ss_hot            613 to 1371                7     977.7     1.98  -9.8       168            0.72        
+ss_rc_low_cold    825 to 1863                2     969.7     1.96  -10.2      143            0.87        
+ss_rc_low_hot     811 to 1792                3     1017.7    1.94  -10.1      172            0.75        
 ================  =========================  ====  ========  ====  =========  =============  ============

@@ -553,9 +553,14 @@ A net held by a capacitor can only forward bias its junction with the charge tha
 and none of these nets reaches vdd through a switch, which was the latch-up hazard of the
 first form. Meeting 0.3 V needs a well that does not follow the supply down, or a clamp
 with a lower threshold than the kit's pfet_01v8 has at -20 C. With VDBA2 drawn, the
-calibration cells in the filter and R at 200 kOhm, the CI run of the README gives 374, 435 and
-301 mV (the row now reads in mV), VDBA2's common2 setting the figure at ss_cold. The edges
-bench still has only its 1 us edges; the 100 ns edge is not added yet (pending list).
+calibration cells in the filter and R at 200 kOhm, the CI run of commit ad9ef8f gave 374, 435
+and 301 mV (the row now reads in mV), VDBA2's common2 setting the figure at ss_cold.
+
+The edges bench now runs a second dip to 0.4 V with 100 ns edges after the first, and
+startup_dip takes the later settling of the two. With it well_forward reads 527, 534 and
+461 mV at tt, ss_cold and ff_hot (CI run of commit 3420161), VDBA2's common2 setting the
+figure at each corner as the supply returns faster than the well can follow; the bias
+settles 7.2, 3.9 and 1.6 us after the fast dip. The row stays on the pending list.
 
 Drawing VDBA2, the output driver and the DAC
 --------------------------------------------
@@ -1098,3 +1103,24 @@ one for each block). Not tried yet: a shorter loop-trim search for the yield run
 the offstate bench's floating nodes, and running the DAC's DRC once. The tune bench (23
 minutes at tt since its deck keeps trtol at 7; "One whole calibration in ngspice") is not in
 CI at all.
+
+What the run of commit 3420161 (2026-12-25, fresh clone, empty HOME) shows after the cuts:
+
+- the offstate, vdba and model benches no longer sweep the large decks ("DC sweeps in the
+  kit's HSPICE mode"): alone, offstate takes 15 to 22 s a corner, vdba 8 to 9 s and the
+  model 6 minutes at tt;
+- the yield run's loop-trim search takes six codes a sample instead of about 21, and its later
+  runs start from node sets: 42.5 CPU-minutes against 148;
+- the trim search starts from node sets, which saves about a minute at tt and nothing at
+  ff_hot;
+- the filter's benches are listed longest first, and the filter's run may use all eight
+  cores, the yield run two.
+
+The whole script took 45 min 58 s and 278 CPU-minutes, all six configurations green. The
+tune bench joined the filter's configuration in the same commit, with its three whole
+calibrations (23 minutes alone at tt; 32 to 33 minutes each beside the rest), and the filter's
+run ended with them and the planted faults after them; the yield run, the last to end before
+them, ended at 29.4 minutes. Not tried yet: a longer maximum step than the tune bench's 20 ns
+(it would move the counts), an earlier cal to shorten the 200 us before osc rises, and running
+the DAC's DRC (8 minutes beside the rest in kbq_dac's own configuration) once for all
+configurations.

@@ -10,8 +10,8 @@ changed a bench, a configuration or a cell.
 
 R16 to R23 come from the review of the plan for on-chip tuning: the calibration oscillator, the
 tuning logic and the repairs before them. The calibration oscillator, the comparator and the
-tuning logic with its bench and flow are built; the closed-loop run of tune_f0 (R17) is
-built as a bench but not yet run in CI, and its row says so. R24 to R31 come from two reviews of the supply rejection repairs,
+tuning logic with its bench and flow are built, and the closed-loop run of tune_f0 (R17)
+runs in CI at every corner. R24 to R31 come from two reviews of the supply rejection repairs,
 each made by a reviewer who had only the specification and the plan of the change, before the
 change was built into the cells. The first reviewed a reference level from five bias units
 with one bypass (R24 to R27), the second the form that was built, with the cascodes and the
@@ -170,15 +170,16 @@ rest by hand.
        not 122), and the ratio is printed at every corner
      - osc bench (ratio per code and corner; the design ratio 0.97817 in benches/core.spice
        gives a target count of 119); the tune bench (benches/tune.py, one whole calibration
-       with the logic in d_cosim) meets tune_f0 at tt (992.0 kHz at loop code 31, design
-       notes, "One whole calibration in ngspice") but is not yet in CI, and tune_f0 stays
-       pending
+       with the logic in d_cosim) meets tune_f0 at every corner in the CI run of commit
+       3420161: 992.0, 992.0 and 997.1 kHz at tt, ss_cold and ff_hot (loop codes 31, 48
+       and 15)
    * - R18
      - vref alone cannot give 30 dB of supply rejection: with the vref path removed the other
        paths still give between -38.7 and -24.2 dB at the output at 1 MHz.
      - serious
      - a path-share bench lifts every path alone; the non-vref paths are budgeted at -41 dB
-     - paths bench (printed shares, doc/design_notes.rst); trim (psrr row, every corner)
+     - paths bench (printed shares, doc/design_notes.rst); trim (psrr row, every corner:
+       54.2, 52.6 and 56.5 dB in the CI run of commit 3420161)
    * - R19
      - A calibration with auto low searches blind: the mux follows auto, every window counts
        the pins' code, and the loop ends at its top code (2.2 MHz at tt).
@@ -216,7 +217,9 @@ rest by hand.
      - moderate
      - seven windows with R22's reuse, 1.28 ms
      - logic bench (calibration time 1312 us: a window's close is checked one clk edge later
-       than planned, 43 periods); the tune bench's run time is recorded in the design notes
+       than planned, 43 periods); tune bench in the CI run of commit 3420161 (1312 us from
+       osc rising to done at every corner; each run 23 minutes alone at tt, 32 to 33 minutes
+       in CI, the README's CI table)
    * - R24
      - Supply rejection stays below 30 dB at ss_cold (28.6 dB) with vref from the bias: the
        VDBA2 follower's drain path alone is -37.7 dB at the output, and the quads' n-well paths
@@ -326,7 +329,9 @@ rest by hand.
        block deck starts from code 8's levels with 7-point sweeps), and the loop-trim search
        of the yield run takes six codes a sample instead of about 21
        (doc/design_notes.rst, "DC sweeps in the kit's HSPICE mode")
-     - CI run time, per configuration in the README
+     - CI run time, per configuration in the README: 45 min 58 s in the run of commit
+       3420161, over the 30 minutes, the three whole calibrations of the tune bench setting
+       the end (doc/design_notes.rst, "CI time")
    * - R36
      - The block rows miss most layout errors. Added capacitance on VDBA2's control and
        mirror nodes damps its DFVF loop, so its peaking falls while its lag grows and Q rises;

@@ -33,7 +33,7 @@ output driver and the DAC are drawn, and every bench simulates their extraction.
 
 ## Results
 
-The figures are from the CI script run on a fresh clone of commit ad9ef8f with an empty HOME on
+The figures are from the CI script run on a fresh clone of commit 3420161 with an empty HOME on
 2026-12-25 (`bash .ci/run`, which runs `signoff run` on the six configurations of
 `signoff/`). Its verdicts, its times and what it left open are below the table. The four
 drawn cells (VDBA1, VDBA2, the output driver and the DAC) are extracted in every bench, and
@@ -54,8 +54,8 @@ high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Worst is over the three co
 | bias settling after en rises | at most 20 us | 2.42 us | 2.71 us (ss_cold) | four extracted |
 | out within 2 mV after en rises, worst of en low for 1 us, 5 us and 1 ms (own row) | at most 10 us | 5.48 us | 6.35 us (ff_hot) | four extracted |
 | bias settling after a 10 ms ramp, en tied to vdd (own row) | at most 20 us | 0 us | 0 us | four extracted |
-| bias settling after a 200 us dip to 0.4 V (own row) | at most 20 us | 7.40 us | 7.40 us (tt) | four extracted |
-| forward bias of a quiet-well p+ diffusion, 1 us supply edges of the ramp and dip (own row, pending) | at most 300 mV | 374 mV | 435 mV (ss_cold) | four extracted |
+| bias settling after a 200 us dip to 0.4 V, the later of a dip with 1 us and one with 100 ns edges (own row) | at most 20 us | 7.40 us | 7.40 us (tt) | four extracted |
+| forward bias of a quiet-well p+ diffusion over the ramp and both dips (own row, pending) | at most 300 mV | 527 mV | 534 mV (ss_cold) | four extracted |
 | Q at code 8, 30 mismatch samples (own row) | every sample 1.7 to 2.3 | 1.80 to 2.12 | | four extracted |
 | f0 at code 8, 30 mismatch samples, sigma over mean (own row, pending) | at most 3 % (target) | 5.06 % | | four extracted |
 | f0 at the best loop code, 30 mismatch samples at each range-end crossing (own row, `signoff/yield.toml`) | every sample 960 to 1040 kHz | | met (SIGNOFF PASS) | four extracted |
@@ -69,12 +69,15 @@ high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Worst is over the three co
 | calibration oscillator start, loop codes 0, 64 and 127 (own row, pending) | at most 20 us | 21.4 us | 23.5 us (ff_hot, code 0) | four extracted |
 | oscillation against AC f0 after the design ratio (own row, pending) | within 1 % | -2.05 % | -2.32 % (ff_hot, code 0) | four extracted |
 | comparator edges a cycle of the oscillation (own rows) | exactly 1 | 1 | 1 | four extracted |
-| calibration-only current (printed) | budget 3 uA | 3.77 uA | 4.99 uA (ff_hot) | four extracted |
+| calibration-only current, oscillator alone at loop codes 0, 64 and 127 (printed) | budget 3 uA | 3.77 uA | 4.99 uA (ff_hot) | four extracted |
 | comparator current, delay (own rows; delay pending) | 1 uA, 50 ns | 0.63 uA, 186 ns | 0.87 uA (ff_hot), 186 ns (tt) | schematic |
+| f0 after one whole calibration, the logic in d_cosim (tune_f0) | 960 to 1040 kHz | 992.0 kHz (loop code 31) | 992.0 kHz (ss_cold, code 48), 997.1 kHz (ff_hot, code 15) | four extracted |
+| calibration time, osc rising to done (printed) | plan 1.28 ms, budget 2 ms | 1312 us | 1312 us | four extracted |
+| calibration-only current during the calibration (printed) | budget 3 uA | 3.64 uA | 5.20 uA (ff_hot) | four extracted |
 | a 1 us en pulse in the first calibration window, logic in d_cosim (own row) | osc low, done low, code kept | met: osc low 76 us after the pulse, loop code 32 | | four extracted |
 | tuning logic: failures and unknown outputs after reset (logic bench, 101 cases) | 0 and 0 | 0 and 0 | | Icarus |
 | tuning logic through the OpenROAD flow: violations, setup and hold slack at slow and fast, 5 % derate | 0, at least 0 ns | 0; 8.90 / 0.54 ns (slow), 9.58 / 0.18 ns (fast) | | routed |
-| model against transistors, f0 over the 16 codes (pending at ff_hot) | within 3 % | 0.79 % | 0.84 % (ss_cold); ff_hot not measured (time-out) | model |
+| model against transistors, f0 over the 16 codes | within 3 % | 0.79 % | 0.84 % (ss_cold) | model |
 | DRC (KLayout and Magic), LVS of the four drawn cells | zero errors, match | pass | | layout |
 
 The passband gain from the differential input is -9.8 dB at tt, because the filter answers to
@@ -83,7 +86,9 @@ and 0.819 and lags at 1 MHz of 3.1 and 4.9 degrees at tt (VDBA2's rose from 4.2 
 it was drawn, which lifted Q by 0.07 until R went from 224 to 200 kOhm). Over the 30 mismatch
 samples at tt f0 at code 8 spreads with a sigma of 5.1 %, which the trim code takes up; the
 loop's code, whose steps are a quarter of the pins' LSB, trims every sample of both range-end
-crossings into 960 to 1040 kHz (the yield configuration, SIGNOFF PASS in the run).
+crossings into 960 to 1040 kHz (990.5 to 1008.0 kHz, the yield configuration, SIGNOFF PASS
+in the run). The closed loop, with the logic acting in d_cosim, ends at 992.0, 992.0 and
+997.1 kHz at tt, ss_cold and ff_hot.
 
 The supply current at tt is 13.50 uA against 11.67 uA before the supply rejection and
 mismatch repairs: the reference takes 1.2 uA, the cascode level 0.1 uA and the bias core,
@@ -97,38 +102,40 @@ The model (`karbiquad/model.py`) predicts the filter from its blocks: the model 
 (`benches/model.py`) holds the blocks at the whole filter's operating point and reads each
 VDBA's transconductances and lags, the z and w admittances, the followers, R with the vrz
 node, the capacitors, every block's noise where it acts and cubic fits of their DC transfers,
-for all 16 codes. In the CI run its f0 lies within 0.79 % (tt), 0.84 % (ss_cold) and (at ff_hot its run passed its 40-minute time-out in this run, see below)
- of the transistors over the 16 codes, its Q within 0.97 % and its gain within
-0.04 dB. At the trimmed code it gives 154.5 and 139.6 uVrms of output noise at tt and ss_cold
-beside the trim bench's 154.2 and 139.2, THD of -59.5 and -59.7 dBc beside -56.3 and -54.2,
-and 1 dB compression at 328 and 275 mVpp.
+for all 16 codes. In the CI run its f0 lies within 0.79 % (tt), 0.84 % (ss_cold) and 0.74 %
+(ff_hot) of the transistors over the 16 codes, its Q within 0.97 % and its gain within
+0.05 dB. At the trimmed code it gives 154.5, 139.6 and 171.7 uVrms of output noise at tt,
+ss_cold and ff_hot beside the trim bench's 154.2, 139.2 and 171.4, THD of -59.5, -59.7 and
+-58.2 dBc beside -56.3, -54.2 and -57.3, and 1 dB compression at 328, 275 and 397 mVpp.
 
 ### The CI run
 
-The run of commit ad9ef8f did not end green. `signoff/yield.toml` ended in SIGNOFF PASS.
-kbq_vdba1, kbq_vdba2, kbq_outbuf and kbq_dac ended in SIGNOFF OPEN: DRC in both decks and LVS
-pass and each cell's row is met at every corner of its lock, but with kbq_bias (for the DAC
-and the driver also kbq_osc and kbq_comp) from its schematic, which the sign-off does not
-count until those blocks are drawn; those rows stand on the pending list.
-`signoff/karbiquad.toml` ended in SIGNOFF FAIL on one item alone: its model bench at ff_hot
-ran past its 40-minute time-out beside the other configurations (19 minutes in the run
-before), so model_f0 was not measured there. Every other failed row was on the pending list,
-and the four planted faults were caught (three in this configuration, one in kbq_vdba1's).
-model_f0 now stands on the pending list with that reason; no run has yet shown the
-configuration OPEN with it there.
+The run of commit 3420161 ended green: `signoff/yield.toml` in SIGNOFF PASS, and the other
+five configurations in SIGNOFF OPEN, every failed item on the pending list. kbq_vdba1,
+kbq_vdba2, kbq_outbuf and kbq_dac pass DRC in both decks and LVS, and each cell's row is met at
+every corner of its lock, but with kbq_bias (for the DAC and the driver also kbq_osc and
+kbq_comp) from its schematic, which the sign-off does not count until those blocks are drawn.
+In `signoff/karbiquad.toml` 33 of 38 rows passed, among them tune_f0 at the three corners;
+the five open rows are well_forward, comp_delay, f0_mismatch, osc_start and osc_frequency,
+each after three recorded attempts. The four planted faults were caught (three in this
+configuration, one in kbq_vdba1's).
 
 | configuration | wall minutes | CPU minutes |
 |---|---|---|
-| `signoff/kbq_vdba1.toml` | 8.0 | 5.2 |
-| `signoff/kbq_vdba2.toml` | 10.9 | 7.3 |
-| `signoff/kbq_outbuf.toml` | 9.3 | 6.0 |
-| `signoff/kbq_dac.toml` | 14.0 | 9.9 |
-| `signoff/yield.toml` | 54.8 | 148.3 |
-| `signoff/karbiquad.toml` | 61.9 | 240.5 |
+| `signoff/kbq_vdba1.toml` | 1.6 | 0.9 |
+| `signoff/kbq_vdba2.toml` | 1.6 | 0.9 |
+| `signoff/kbq_outbuf.toml` | 11.0 | 6.9 |
+| `signoff/kbq_dac.toml` | 13.8 | 9.3 |
+| `signoff/yield.toml` | 29.4 | 42.5 |
+| `signoff/karbiquad.toml` | 45.9 | 217.2 |
 
 CPU minutes are user and system time of each `signoff run` with its simulators, from
-`/usr/bin/time` in `.ci/run`. The whole script took 61 min 57 s on 8 cores, against the 30
-minutes planned; the design notes ("CI time") say what costs and what was tried.
+`/usr/bin/time` in `.ci/run`. The whole script took 45 min 58 s on 8 cores and 278
+CPU-minutes, against the 30 minutes planned and the 62 minutes of the run before. The three
+whole calibrations of the tune bench cost it: each took 32 to 33 minutes beside the rest (23 at tt
+alone), and the filter's run ended with them and the planted faults after them (5.6 minutes).
+At about 23 CPU-minutes a run alone, the tune bench is some 70 of the 278 CPU-minutes. The design notes ("CI time") say
+what was cut and what was tried.
 
 The crossings of the supply and temperature ranges with the process and passive corners are
 run outside CI by `make crossings`, and doc/crossings.rst records them. `make records` runs the
@@ -157,14 +164,20 @@ make signoff                              # the sign-off run whose figures the d
 signoff run signoff/kbq_vdba1.toml        # each drawn cell's own run, for its area (also
                                           # kbq_vdba2, kbq_outbuf and kbq_dac)
 make records                              # the model bench at the seven crossings (outside CI)
+make loop-yield                           # the tuning loop on 30 mismatch samples at the two
+                                          # range-end crossings (outside CI, about 23 CPU-hours)
 make datasheet RUN='...' RECORDS_RUN='...'  # doc/datasheet.rst and its plots, naming both runs
 ```
 
 `doc/datasheet.py` writes the datasheet and its plots from those runs; it types in no figure.
-It now takes the drawn areas from the cells' own sign-off runs and says which blocks are
-extracted. The datasheet in the repository was not written again since the blocks were drawn:
-it still holds the figures of the runs that it names (commit aa756f8), and the results above
-supersede it until `make records` and `make datasheet` are run on the drawn filter.
+The datasheet in the repository was written from the CI run above (its run folders, read with
+the script's --spec and --blocks options) and from `make records` on commit b1fa41b, whose
+model bench differs from the CI run's only in how its node-set helper is split. Its tuning section gives the closed loop's f0 at the three
+corners, the calibration time and current, the oscillator's ratio to f0, the logic's area and
+leakage from the flow, and a plot of one calibration. `make loop-yield`, the closed loop over
+mismatch, was not run: at about 23 minutes a calibration its 60 runs need some 23 CPU-hours.
+Its stand-in in the datasheet and above is the yield configuration, the loop code nearest
+1.0 MHz over the same samples: 990.5 to 1008.0 kHz in the CI run.
 
 ## Sign-off
 
@@ -175,7 +188,7 @@ parts not built yet. The `*.limits.toml` files are locked copies and are never e
 
 | configuration | kind | what it runs |
 |---|---|---|
-| `signoff/karbiquad.toml` | models | every bench of the filter at tt, ss_cold and ff_hot (30 mismatch samples where a row asks for them), the logic's self-checking bench, the logic through the stock OpenROAD flow (`flow/flow.sh`, two threads, about 2 minutes), the abort run with the logic in d_cosim, and the planted faults |
+| `signoff/karbiquad.toml` | models | every bench of the filter at tt, ss_cold and ff_hot (30 mismatch samples where a row asks for them), the logic's self-checking bench, the logic through the stock OpenROAD flow (`flow/flow.sh`, two threads, about 2 minutes), one whole calibration at each corner with the logic in d_cosim (the tune bench, about 23 minutes a corner alone), the abort run, and the planted faults |
 | `signoff/yield.toml` | models | 30 mismatch samples trimmed on the loop's code at the two range-end crossings (no locked row) |
 | `signoff/kbq_vdba1.toml`, `signoff/kbq_vdba2.toml` | analog | DRC in both decks, LVS, extraction and the cell's stability row (four corners); kbq_vdba1's planted layout fault |
 | `signoff/kbq_outbuf.toml` | analog | DRC, LVS, extraction and the filtering row with the drawn driver |
@@ -249,6 +262,7 @@ osc, loop_select and loop0 to loop6 of the filter from cmp and its own pins:
 
 | pin of kbq_tune | direction | function |
 |---|---|---|
+| vccd, vssd | supply | the logic's supply, 1.8 V, on while the receiver sleeps so that the loop code is kept |
 | clk | input | reference clock, 32.768 kHz |
 | rst_n | input | asynchronous reset, active low; the loop code returns to the currents of pin code 8 (L = 32) |
 | cal | input | a rising edge with en high starts a calibration; a second one during a calibration is ignored |
@@ -264,6 +278,13 @@ before each window, and keeps whichever of the two codes that straddle the targe
 nearer. It is abandoned, keeping the previous loop code with done and osc low, when en falls,
 when a window's count lies below 61 (0.5 MHz) or the window does not close, or on rst_n.
 
+A receiver ties auto high and raises cal once after power-up, with en high and the 32.768 kHz
+clock running, and again whenever its temperature has moved (f0 at a fixed code drifts by 2 to
+4 % between -20 and 85 C). A calibration takes about 1.3 ms, seven windows of four clk periods
+each with its settling, during which the filter oscillates and does not filter; done then
+rises and the filter runs on the loop's code. With auto low the pins code0 to code3 set the
+DAC, as in a part without the logic.
+
 ## Blocks
 
 | cell | contents | ports | current at tt |
@@ -273,10 +294,11 @@ when a window's count lies below 61 (0.5 MHz) or the window does not close, or o
 | kbq_vdba1 | two PMOS-input DFVF cells, self-cascode NMOS mirror, NMOS follower, enable switches, quad alone in the quiet n-well; drawn | vdd vss p n z w ib nbias en well | 5.1 uA |
 | kbq_vdba2 | the same circuit at 2/5 of the transconductor current, larger bias devices, a cascode on the follower drain, and nfet switches that move its n input from w2 to vref while osc is high; drawn | vdd vss p n z w ib nbias en cascode well vref osc | 2.9 uA |
 | kbq_outbuf | NMOS follower, a copy of the VDBA2 follower with its cascode, driving 1 pF; drawn | vdd vss in out nbias cascode | 1.45 uA |
+| kbq_osc | calibration-only conductance at z2: PMOS pairs from w2 against vref whose currents, mirrored into z2, cancel the filter's damping, their tail set by a slow amplitude loop that holds w1 near 20 mV peak; every source gated off while osc or en is low | vdd vss en osc pbias w1 w2 vref z2 | about 3 uA with osc high (with kbq_comp), none otherwise |
 | kbq_comp | continuous-time comparator: PMOS pair, preamp, latch with a few mV of hysteresis, CMOS output held low while osc or en is low | vdd vss in ref pbias en osc out | 0.63 uA with osc high, none otherwise |
 
 The top level `cells/karbiquad.spice` holds the blocks, C1 (1.46 pF) and C2 (3.65 pF) as MIM
-capacitors and R (224 kOhm, res_high_po). The block currents are those of the block benches run
+capacitors and R (200 kOhm, res_high_po). The block currents are those of the block benches run
 while the blocks were brought up, except kbq_bias's, which adds to its bring-up figure of
 2.1 uA the 1.83 uA by which the whole filter's current at tt rose with the repairs.
 
@@ -291,7 +313,7 @@ while the blocks were brought up, except kbq_bias's, which adds to its bring-up 
 | karbiquad/ | Python: raw-file reader, f0 and Q fit, tone amplitudes, THD, integrated noise, picks, and the filter model (`model.py`) |
 | tests/ | pytest, with own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | signoff/ | the six configurations, the locked limits copies and the pending list |
-| crossings/ | the configuration of `make crossings`, outside CI |
+| crossings/ | the configurations of `make crossings` and `make loop-yield`, outside CI |
 | doc/ | datasheet with the script that writes it and its plots, design review, design notes, the crossings record |
 
 The raw files are read by our own reader (`karbiquad/rawfile.py`) rather than spicelib's
