@@ -769,8 +769,13 @@ whose window held exactly the target of 119 counts, against 117 at code 30. tune
 tt: 992.0 kHz, with kbq_bias, kbq_osc and kbq_comp from their schematics. The abort bench with
 the fix (``signoff sim signoff/karbiquad.toml abort --corner tt -j 1``, 2026-12-25) still gives
 osc rising at 198.4 us, 96 edges of cmp before the pulse, osc falling 76.0 us after it, done
-low and loop code 32 (failures 0), in 4.3 minutes. The tune bench is still outside the
-configuration; ss_cold and ff_hot have not been run.
+low and loop code 32 (failures 0), in 4.3 minutes.
+
+The tune bench then joined signoff/karbiquad.toml. In the CI run of commit 3420161 it ends at
+loop code 31 and 992.0 kHz at tt, 48 and 992.0 kHz at ss_cold (the currents of pin code 12,
+which the trim bench also picks there) and 15 and 997.1 kHz at ff_hot, with done high, osc low
+and 1312 us from osc rising to done at every corner. Its calibration-only current is 3.64,
+2.87 and 5.20 uA against the plan's 3 uA budget, printed and not bound.
 
 kbq_comp, the calibration comparator
 ------------------------------------
