@@ -130,12 +130,12 @@ configuration, one in kbq_vdba1's).
 | `signoff/karbiquad.toml` | 45.9 | 217.2 |
 
 CPU minutes are user and system time of each `signoff run` with its simulators, from
-`/usr/bin/time` in `.ci/run`. The whole script took 45 min 58 s on 8 cores and 278
-CPU-minutes, against the 30 minutes planned and the 62 minutes of the run before. The three
-whole calibrations of the tune bench cost it: each took 32 to 33 minutes beside the rest (23 at tt
+`/usr/bin/time` in `.ci/run`. The whole script took 45 min 58 s on 8 cores and 278 CPU-minutes,
+against the 30 minutes planned and the 62 minutes of the run before. The three whole
+calibrations of the tune bench cost it: each took 32 to 33 minutes beside the rest (23 at tt
 alone), and the filter's run ended with them and the planted faults after them (5.6 minutes).
-At about 23 CPU-minutes a run alone, the tune bench is some 70 of the 278 CPU-minutes. The design notes ("CI time") say
-what was cut and what was tried.
+At about 23 CPU-minutes a run alone, the tune bench is some 70 of the 278 CPU-minutes. The
+design notes ("CI time") say what was cut and what was tried.
 
 The crossings of the supply and temperature ranges with the process and passive corners are
 run outside CI by `make crossings`, and doc/crossings.rst records them. `make records` runs the
