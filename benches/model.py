@@ -96,13 +96,18 @@ def follower_devices(netlist):
     return result
 
 
-def block_deck(setup, levels):
-    """levels holds z1 and z2 of each code at the whole filter's operating point."""
+def start_levels(setup, levels):
+    """.nodeset lines from the blocks' operating point at code 8, from which every DC point of
+    the block deck starts (see harness.nodesets)."""
     z1, z2 = levels[8]
-    start = "\n".join([alter_code(8), f"alter @vz1[dc] = {z1:.6f}", f"alter @vz2[dc] = {z2:.6f}",
-                       f"alter @vzr[dc] = {z2:.6f}", "op", "write start.raw all"])
-    # every DC point starts from code 8's levels (see harness.nodesets)
-    start = nodesets(setup, "start", block_circuit(setup, start))
+    control = "\n".join([alter_code(8), f"alter @vz1[dc] = {z1:.6f}", f"alter @vz2[dc] = {z2:.6f}",
+                         f"alter @vzr[dc] = {z2:.6f}", "op", "write start.raw all"])
+    return nodesets(setup, "start", block_circuit(setup, control))
+
+
+def block_deck(setup, levels, start):
+    """levels holds z1 and z2 of each code at the whole filter's operating point; start holds
+    the .nodeset lines of start_levels."""
     steps = ["set appendwrite"]
     for code, (z1, z2) in enumerate(levels):
         steps += [
@@ -319,7 +324,8 @@ def blocks(setup, levels):
     followers = follower_devices(setup["netlist"])
     for name in ("ac", "sweeps", "noise", "passives"):
         (setup["dir"] / f"{name}.raw").unlink(missing_ok=True)
-    log = run_ngspice(setup, "blocks", block_deck(setup, levels), minutes=25)
+    deck = block_deck(setup, levels, start_levels(setup, levels))
+    log = run_ngspice(setup, "blocks", deck, minutes=25)
     for code, vcore in enumerate(echoed(log, "ncore")):
         check_bias(vcore, f"blocks, code {code}")
     ac = read_raw(setup["dir"] / "ac.raw")
