@@ -3,7 +3,7 @@ CONFIG := signoff/karbiquad.toml
 CORNER ?= tt
 BENCH ?= trim
 
-.PHONY: all setup demo test sim signoff layout picture crossings records loop-yield datasheet clean
+.PHONY: all setup demo test sim signoff layout picture crossings osc-crossings records loop-yield datasheet clean
 
 all: demo
 
@@ -36,6 +36,12 @@ crossings:
 		'signoff sim crossings/karbiquad.toml $(or $(BENCHES),vdba offstate edges trim) -j 1 \
 		--corner {} --out build/crossings/{} > build/crossings/{}.log 2>&1'; \
 	status=$$?; tail -n +1 build/crossings/*.log; exit $$status
+
+# the calibration oscillator at codes 0, 64 and 127 over process, passives, supply and
+# temperature, outside CI: 54 runs of about 7 minutes each
+osc-crossings: layout
+	signoff sim crossings/osc.toml grid --corner ss_rc_low,ss_rc_high,tt_rc_low,tt_rc_high,ff_rc_low,ff_rc_high \
+		--at vdd=1.62,1.8,1.98 --at temp=-20,27,85 -j $(or $(CORES),4) --out build/osc_crossings
 
 # the model bench at the seven crossings, for the datasheet's tuning record
 records:

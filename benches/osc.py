@@ -1,6 +1,8 @@
 """Calibration oscillator: with osc rising, its start, frequency, amplitudes and current; with osc
-low, the bandpass f0 by an AC fit at the same loop code."""
+low, the bandpass f0 by an AC fit at the same loop code. Loop codes 0, 64 and 127 for 60 us
+each unless the options choose other codes and lengths."""
 
+import argparse
 import re
 
 import numpy as np
@@ -26,25 +28,27 @@ def design_ratio():
     return float(match.group(1))
 
 
-def run(setup):
+def run(setup, codes, length):
     steps = []
-    for code in CODES:
+    for code in codes:
         steps += [alter_loop_code(code), "op", 'echo "ncore = $&v(xdut.xbias.ncore)"',
                   "ac dec 40 100k 10meg", "write ac.raw v(out) v(srcp) v(srcn)",
                   f"alterparam osc_rise={RISE}", "reset",
-                  f"tran {STEP} {RISE + RUN} 0 {STEP}", "write tran.raw v(xdut.w1) v(xdut.w2) v(cmp) i(vdd)",
+                  f"tran {STEP} {RISE + length} 0 {STEP}",
+                  "write tran.raw v(xdut.w1) v(xdut.w2) v(cmp) v(xdut.xosc.ctl) i(vdd)",
                   "alterparam osc_rise=1", "reset"]
     deck = filter_deck("karbiquad calibration oscillator", setup, 0, "set appendwrite\n" + "\n".join(steps),
-                       loop_code=CODES[0], loop_select=1)
+                       loop_code=codes[0], loop_select=1)
     for name in ("ac", "tran"):
         (setup["dir"] / f"{name}.raw").unlink(missing_ok=True)
-    log = run_ngspice(setup, "osc", deck, minutes=30)
-    for code, vcore in zip(CODES, echoed(log, "ncore")):
+    # six minutes a 20 us of transient, several times what a run takes beside others
+    log = run_ngspice(setup, "osc", deck, minutes=max(30, len(codes) * length / 20e-6 * 6))
+    for code, vcore in zip(codes, echoed(log, "ncore")):
         check_bias(vcore, f"loop code {code}")
     acs = read_raw(setup["dir"] / "ac.raw")
     trans = read_raw(setup["dir"] / "tran.raw")
-    if len(acs) != len(CODES) or len(trans) != len(CODES):
-        raise BenchError(f"wrote {len(acs)} AC and {len(trans)} transient plots of {len(CODES)}")
+    if len(acs) != len(codes) or len(trans) != len(codes):
+        raise BenchError(f"wrote {len(acs)} AC and {len(trans)} transient plots of {len(codes)}")
     return acs, trans
 
 
@@ -57,26 +61,26 @@ def cycles(t, v, mean):
     return times, amplitudes
 
 
-def oscillation(plot, code):
+def oscillation(plot, code, settled_for):
     t = plot.axis.real
     w1, w2 = plot["v(xdut.w1)"].real, plot["v(xdut.w2)"].real
     idd = -plot["i(vdd)"].real
     end = t[-1]
-    late = t >= end - SETTLED
+    late = t >= end - settled_for
     # w1's cycles, from its rising crossings of its own mean, give the amplitude and the start;
     # the frequency comes from the comparator's rising edges over the settled part, as the
     # tuning logic counts them.
     mean1 = w1[late].mean()
     times, amp1 = cycles(t[t >= RISE], w1[t >= RISE], mean1)
-    settled = times[:-1] >= end - SETTLED
+    settled = times[:-1] >= end - settled_for
     if settled.sum() < 5:
-        raise BenchError(f"loop code {code}: w1 does not oscillate in the last {SETTLED * 1e6:.0f} us")
+        raise BenchError(f"loop code {code}: w1 does not oscillate in the last {settled_for * 1e6:.0f} us")
     cmp = plot["v(cmp)"].real
     half_supply = 0.5 * (cmp.max() + cmp.min())
     edges, _ = cycles(t, cmp, half_supply)
-    last = edges[edges >= end - SETTLED]
+    last = edges[edges >= end - settled_for]
     if len(last) < 5:
-        raise BenchError(f"loop code {code}: cmp gave {len(last)} edges in the last {SETTLED * 1e6:.0f} us")
+        raise BenchError(f"loop code {code}: cmp gave {len(last)} edges in the last {settled_for * 1e6:.0f} us")
     freq = (len(last) - 1) / (last[-1] - last[0])
     # frequency of the second half of the settled cycles over the first half's
     half = len(last) // 2
@@ -103,18 +107,30 @@ def oscillation(plot, code):
     before = (t > 0.2 * RISE) & (t < RISE)
     current = np.trapezoid(idd[late], t[late]) / (t[late][-1] - t[late][0]) - idd[before].mean()
     return {"freq": freq, "drift": drift, "start": start, "settle": settle, "w1": amplitude1, "w2": amp2.mean(),
+            "peak": amp1.max(),  # the largest cycle of w1 after osc rises
             "current": current, "edges_min": min(counts), "edges_max": max(counts),
             "interval_min": intervals.min(), "interval_max": intervals.max()}
 
 
+def options():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--codes", type=lambda text: [int(code) for code in text.split(",")],
+                        default=list(CODES), help="loop codes, with commas between them")
+    parser.add_argument("--run-us", type=float, default=RUN * 1e6, help="transient after osc rises")
+    parser.add_argument("--settled-us", type=float, default=SETTLED * 1e6,
+                        help="the end of the run that is read as settled")
+    return parser.parse_args()
+
+
 def figures():
+    args = options()
     setup = corner()
     ratio_design = design_ratio()
-    acs, trans = run(setup)
+    acs, trans = run(setup, args.codes, args.run_us * 1e-6)
     result = {}
-    for code, ac, tran in zip(CODES, acs, trans):
+    for code, ac, tran in zip(args.codes, acs, trans):
         f0 = filter_fit(ac, f"loop code {code}").f0
-        osc = oscillation(tran, code)
+        osc = oscillation(tran, code, args.settled_us * 1e-6)
         osc["f0"] = f0
         osc["ratio"] = osc["freq"] / f0
         osc["error"] = (osc["freq"] / ratio_design / f0 - 1) * 100
@@ -126,6 +142,7 @@ def figures():
     yield "ratio", np.mean([r["ratio"] for r in result.values()])
     yield "amplitude_w1_mv", max(r["w1"] for r in result.values()) * 1e3
     yield "amplitude_w2_mv", max(r["w2"] for r in result.values()) * 1e3
+    yield "peak_w1_mv", max(r["peak"] for r in result.values()) * 1e3
     yield "current_ua", max(r["current"] for r in result.values()) * 1e6
     yield "edges_min", min(r["edges_min"] for r in result.values())
     yield "edges_max", max(r["edges_max"] for r in result.values())
@@ -139,6 +156,7 @@ def figures():
         yield f"drift_pct_code{code}", r["drift"]
         yield f"amplitude_w1_mv_code{code}", r["w1"] * 1e3
         yield f"amplitude_w2_mv_code{code}", r["w2"] * 1e3
+        yield f"peak_w1_mv_code{code}", r["peak"] * 1e3
         yield f"current_ua_code{code}", r["current"] * 1e6
         yield f"interval_min_periods_code{code}", r["interval_min"]
         yield f"interval_max_periods_code{code}", r["interval_max"]

@@ -149,7 +149,7 @@ xctl_source2 ctl dab vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=
 xdlevel_diode dlevel dlevel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdlevel_mirror nlevel dlevel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnlevel_diode nlevel nlevel vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xctl_sink ctl nlevel vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xctl_sink pulldown nlevel vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdab_off dab run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xdlevel_off dlevel run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnlevel_off nlevel runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -162,10 +162,45 @@ cw_nlevel nlevel vss 2f
 xctl_ripple ctl vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xctl_zero ctl ctlint vss sky130_fd_pr__res_xhigh_po w=0.35 l=540
 xctl_cap ctlint vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* Idle, ctl rests at vdd, where the steering leaves only the positive pair. When osc rises the
-* detector, seeing little amplitude, brings ctl down and the negative conductance up, so the
-* oscillation approaches its amplitude from the damped side.
+* Idle, ctl and ctlint rest at vdd.
 xctl_preset ctl run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 cw_ctl ctl vss 2f
 cw_ctlint ctlint vss 2f
+
+* ANTI-WINDUP
+* The level current pulls ctl down through a replica of the steering pair, sixteen times as
+* wide on ctl's side, so that with no amplitude ctl comes to rest 0.1 to 0.16 V below
+* steerref, where the negative pair keeps 96 to 98 % of its tail. Without it ctl ran on to
+* 0.4 V while the oscillation was still small, and w1 overshot into the biquad's own limit
+* cycle, which the positive pair cannot damp.
+xdown_ctl1 ctl ctl pulldown vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdown_ctl2 ctl ctl pulldown vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdown_ctl3 ctl ctl pulldown vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdown_ctl4 ctl ctl pulldown vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdown_ref vdd steerref pulldown vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+cw_pulldown pulldown vss 2f
+
+* PRESET
+* For 3 to 5 us after run rises, ctl and ctlint are held at steerref, where the two pairs
+* cancel, so that the loop starts inside the steering's range rather than 0.1 to 0.7 V above
+* it, and the detector's own start is over before the loop acts. The timer is one unit into
+* its capacitor, emptied while idle.
+xtimer_source timer pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xtimer_reset timer runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* long L against the crowbar current while the timer ramps through the threshold
+xfresh_p fresh timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xfresh_n fresh timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* PRESETB = NAND(RUN, FRESH)
+xpreset_run_p presetb run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpreset_fresh_p presetb fresh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpreset_run_n presetb run presetmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpreset_fresh_n presetmid fresh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* pfets, since steerref sits 1.0 to 1.5 V up; l=1 against leakage from ctl at vdd while idle
+xpreset_ctl ctl presetb steerref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpreset_ctlint ctlint presetb steerref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+cw_timer timer vss 2f
+cw_fresh fresh vss 2f
+cw_presetb presetb vss 2f
+cw_presetmid presetmid vss 2f
 .ends kbq_osc

@@ -4,7 +4,8 @@
                              [--crossings DIR]
 
 --spec is the spec folder of a `signoff run` of signoff/karbiquad.toml, --blocks the folder that
-holds the runs of the drawn blocks' configurations (signoff/CELL.toml), --crossings the folder of
+holds the runs of the other configurations (the drawn blocks' signoff/CELL.toml,
+signoff/yield.toml and signoff/calibration.toml), --crossings the folder of
 `make records`. --run and --records-run name those runs in the datasheet. Every figure is read from those runs; none is typed in here.
 """
 
@@ -218,6 +219,23 @@ def loop_yield(blocks):
     if len(values) != 60:
         raise DatasheetError(f"{path} holds {len(values)} f0_loop values, not 60")
     return min(values), max(values)
+
+
+def crossing_calibration(blocks):
+    """f0 and loop code of the whole calibration, and w1's amplitude at loop code 64, from the
+    run of signoff/calibration.toml."""
+    figures = {}
+    for bench, names in (("tune", ("f0_khz", "loop_code")), ("hold", ("amplitude_w1_mv",))):
+        logs = list((Path(blocks) / "calibration" / "spec" / bench).glob("*/command.log"))
+        if len(logs) != 1:
+            raise DatasheetError(f"{len(logs)} runs of {bench} in the calibration configuration, "
+                                 "not 1: run `signoff run signoff/calibration.toml`")
+        printed = dict(FIGURE.findall(logs[0].read_text()))
+        for name in names:
+            if name not in printed:
+                raise DatasheetError(f"{bench} printed no {name} in the calibration configuration")
+            figures[name] = float(printed[name])
+    return figures
 
 
 def plot_calibration(run):
@@ -443,13 +461,17 @@ def write(run, crossings, label, records_label):
                        tuning_rows(run))
     logic = rst_table(("parameter", "condition", "value", "unit"), logic_rows(run))
     low, high = loop_yield(run.blocks)
+    crossing = crossing_calibration(run.blocks)
     ratio = re.search(r"^\.csparam osc_ratio=(\S+)$", (ROOT / "benches" / "core.spice").read_text(),
                       re.M)
     if not ratio:
         raise DatasheetError("benches/core.spice has no osc_ratio")
     text = TEMPLATE.format(run=label, records=records_label, table=table, area=area_table,
                            crossings=cross, tuning=tuning, logic=logic, ratio=ratio[1],
-                           yield_low=f"{low:.1f}", yield_high=f"{high:.1f}")
+                           yield_low=f"{low:.1f}", yield_high=f"{high:.1f}",
+                           cross_f0=f"{crossing['f0_khz']:.1f}",
+                           cross_code=f"{crossing['loop_code']:.0f}",
+                           cross_hold=f"{crossing['amplitude_w1_mv']:.1f}")
     (DOC / "datasheet.rst").write_text(text)
 
 
@@ -562,6 +584,10 @@ bench).
 {tuning}
 
 .. image:: datasheet_calibration.png
+
+At ff with res and cap high, -20 C and 1.8 V (``signoff/calibration.toml`` in the same run),
+one whole calibration ends on loop code {cross_code} at {cross_f0} kHz, and the oscillator alone
+at loop code 64 holds {cross_hold} mV peak at w1 between 170 and 200 us after osc rises.
 
 Over 30 mismatch samples at each of the two range-end crossings (ff, res and cap high, 85 C,
 and ss, res and cap low, -20 C) the loop code nearest 1.0 MHz gives f0 from {yield_low} to

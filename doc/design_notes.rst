@@ -1024,7 +1024,8 @@ Still open:
   should be near 10 mV, which needs a detector with more gain than the pfet stage gives at a
   level that the nfet detector's headroom allows.
 - Start. 9.9 to 25.7 us, over 20 us at code 0 at tt and ff_hot, where the loop comes down
-  slowly from the damped side.
+  slowly from the damped side (mended by the preset of "Limit cycle after a late start"
+  below).
 - Current. 2.4 to 3.9 uA with osc high (ff_hot worst), against the 3 uA budget: each pair
   and the steering sink take six pbias units, and the gain stage, its level, the steering
   reference and the detector another eleven.
@@ -1078,10 +1079,62 @@ this kit. The same values in res_high_po would be about seven times as long. No 
 showed a false operating point, but none looked for one either.
 
 The design ratio, measured again from cmp's edges at tt, is 0.97817 (0.9581, 0.9855 and
-0.9909 at codes 0, 64 and 127), and the logic's target stays at 119 counts. The osc_start,
+0.9909 at codes 0, 64 and 127), and the logic's target stays at 119 counts. The
 osc_frequency and comp_delay rows stand on the pending list with the figures of the CI run in
 the README. The calibration-only current, now with the comparator, is 3.1 to 5.0 uA against
 the 3 uA budget (printed).
+
+Limit cycle after a late start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff with res and cap high, -20 C and 1.8 V, inside the specification's ranges, one whole
+calibration ended on loop code 10 at 524.4 kHz (Q 1.83) with done high and nothing flagged
+(``signoff sim signoff/calibration.toml tune -j 1`` on the cells of commit d8a25c1,
+2026-12-26). The oscillator alone at loop code 64, the search's first trial, swung w1 by
+292.3 mV peak at 1364.6 kHz between 170 and 200 us after osc rose, against 1029.7 kHz of AC
+f0 at that code (the hold bench of the same configuration, same cells). The calibration-only
+current was 9.6 uA.
+
+A copy of the hold deck that saved kbq_osc's nodes over the first 100 us showed the cause.
+ctl started at vdd and the negative pair took no tail until ctl had come down to 1.36 V, 14 us
+after osc rose. The kick of osc's edge had died away by then, and the filter grew from almost
+nothing, slowly at this crossing. For some 25 us more the detector saw no amplitude, and the
+loop filter wound ctl on down to 0.36 V, well past the 0.98 V at which the negative pair
+already had its whole tail. When w1 grew, ctl had that far to climb back, and w1 overshot to
+6 to 593 mV. That is the biquad's own large-signal limit cycle in osc mode (failure 1 above),
+at 1.3 times f0. The loop then held ctl at vdd, the damped end, and the cycle went on: the
+positive pair's fixed tail, compressed by w2's 160 mV swing, does not damp it. In a scratch
+copy of the cell that added six units to the positive pair's tail 75 us after osc rose, the
+cycle died away within 15 us, and ctl then started down from vdd again, so a stronger damped
+end alone would have traded the cycle for bursts.
+
+The loop was mended instead, so that w1 does not reach the cycle:
+
+- Anti-windup. The level current now pulls ctl down through a replica of the steering pair,
+  sixteen times as wide on ctl's side as on steerref's. With no amplitude, ctl comes to rest
+  0.11 to 0.16 V below steerref, where the negative pair keeps 96 to 98 % of its tail (a DC
+  sweep of ctl in a scratch copy of the cell with its bias, at tt, ss_cold, ff_hot and this
+  crossing). Before, nothing stopped ctl short of the pull-down's floor.
+- Preset. For 3 to 5 us after run rises (one pbias unit into 0.45 pF, then an inverter and a
+  nand), two pfet switches hold ctl and ctlint at steerref, where the two pairs cancel. The
+  loop starts inside the steering's range rather than 0.1 to 0.7 V above it, and the
+  detector's own start is over before the loop acts.
+
+An ideal clamp of ctl to steerref +-0.15 V in a scratch copy (a behavioural current source,
+not a circuit) had shown the idea first: the oscillator held 21 to 33 mV at codes 0, 64 and 127
+at tt, ss_cold, ff_hot and this crossing, but still took 22 to 27 us to start here, which the
+preset shortens.
+
+With both, at the same crossing: the hold bench gives 20.4 mV at 1016.5 kHz at code 64
+(ratio 0.987), and one whole calibration ends on loop code 59 at 986.4 kHz with 2.2 uA of
+calibration-only current (``signoff sim signoff/calibration.toml hold`` and ``tune``,
+2026-12-26). At 27 C on the same process and passives, loop codes 0, 40, 64, 80 and 127
+regulate at 21 to 27 mV after 200 us (a scratch configuration with the same cells). The osc bench at tt, ss_cold and ff_hot
+(``signoff sim signoff/karbiquad.toml osc --corner tt,ss_cold,ff_hot -j 3``) starts in 5.9 to
+11.3 us, against 15.6 to 23.5 us before, so osc_start is now met; the ratio at code 0 rose
+from 0.951 to 0.960 to 0.962 to 0.965, since the anti-windup lets the amplitude there settle a
+little lower, and osc_frequency, at -1.64 % worst, stays open. The offstate bench reads 4.87 nA
+at ff_hot with en low and osc high (the same run).
 
 CI time
 -------

@@ -20,7 +20,7 @@ quiet n-well (R28 to R31).
 R32 to R38 come from the review of the plan to draw every block. Two faults (R32, R33) were
 found by reading the built filter after the supply repairs, its waveforms and netlists, and a
 reviewer who had only the specification and the plan of the drawn filter then worked the
-rest by hand.
+rest by hand. R39 was found by a calibration run at a crossing.
 
 .. list-table::
    :header-rows: 1
@@ -358,3 +358,9 @@ rest by hand.
        it in the macro
      - kbq_outbuf drawn so (layout/kbq_outbuf.py, its follower at the left edge); the macro's
        extracted offset run is not built yet
+   * - R39
+     - At ff, res and cap high, -20 C, 1.8 V, ctl wound past the steering's range during a slow
+       start; w1 entered the biquad's limit cycle and the calibration ended at 524 kHz.
+     - serious
+     - ctl preset to steerref; anti-windup on its pull-down
+     - signoff/calibration.toml; make osc-crossings

@@ -138,8 +138,10 @@ At about 23 CPU-minutes a run alone, the tune bench is some 70 of the 278 CPU-mi
 design notes ("CI time") say what was cut and what was tried.
 
 The crossings of the supply and temperature ranges with the process and passive corners are
-run outside CI by `make crossings`, and doc/crossings.rst records them. `make records` runs the
-model bench at the same crossings for the datasheet's tuning record.
+run outside CI by `make crossings`, and doc/crossings.rst records them. `make osc-crossings`
+runs the calibration oscillator at loop codes 0, 64 and 127 over a grid of 54 crossings (ss, tt
+and ff, res and cap low and high, three supplies, three temperatures), also recorded there.
+`make records` runs the model bench at the seven crossings for the datasheet's tuning record.
 
 ## Getting started
 
@@ -164,6 +166,8 @@ make signoff                              # the sign-off run whose figures the d
 signoff run signoff/kbq_vdba1.toml        # each drawn cell's own run, for its area (also
                                           # kbq_vdba2, kbq_outbuf and kbq_dac)
 make records                              # the model bench at the seven crossings (outside CI)
+make osc-crossings                        # the calibration oscillator over 54 crossings
+                                          # (outside CI, about 9 CPU-hours)
 make loop-yield                           # the tuning loop on 30 mismatch samples at the two
                                           # range-end crossings (outside CI, about 23 CPU-hours)
 make datasheet RUN='...' RECORDS_RUN='...'  # doc/datasheet.rst and its plots, naming both runs
@@ -190,6 +194,7 @@ parts not built yet. The `*.limits.toml` files are locked copies and are never e
 |---|---|---|
 | `signoff/karbiquad.toml` | models | every bench of the filter at tt, ss_cold and ff_hot (30 mismatch samples where a row asks for them), the logic's self-checking bench, the logic through the stock OpenROAD flow (`flow/flow.sh`, two threads, about 2 minutes), one whole calibration at each corner with the logic in d_cosim (the tune bench, about 23 minutes a corner alone), the abort run, and the planted faults |
 | `signoff/yield.toml` | models | 30 mismatch samples trimmed on the loop's code at the two range-end crossings (no locked row) |
+| `signoff/calibration.toml` | models | at ff, res and cap high, -20 C and 1.8 V: one whole calibration with the logic in d_cosim, and the oscillator at loop code 64 read 170 to 200 us after osc rises (no locked row) |
 | `signoff/kbq_vdba1.toml`, `signoff/kbq_vdba2.toml` | analog | DRC in both decks, LVS, extraction and the cell's stability row (four corners); kbq_vdba1's planted layout fault |
 | `signoff/kbq_outbuf.toml` | analog | DRC, LVS, extraction and the filtering row with the drawn driver |
 | `signoff/kbq_dac.toml` | analog | DRC, LVS, extraction and the trim row with the drawn DAC |
@@ -294,7 +299,7 @@ DAC, as in a part without the logic.
 | kbq_vdba1 | two PMOS-input DFVF cells, self-cascode NMOS mirror, NMOS follower, enable switches, quad alone in the quiet n-well; drawn | vdd vss p n z w ib nbias en well | 5.1 uA |
 | kbq_vdba2 | the same circuit at 2/5 of the transconductor current, larger bias devices, a cascode on the follower drain, and nfet switches that move its n input from w2 to vref while osc is high; drawn | vdd vss p n z w ib nbias en cascode well vref osc | 2.9 uA |
 | kbq_outbuf | NMOS follower, a copy of the VDBA2 follower with its cascode, driving 1 pF; drawn | vdd vss in out nbias cascode | 1.45 uA |
-| kbq_osc | calibration-only conductance at z2: PMOS pairs from w2 against vref whose currents, mirrored into z2, cancel the filter's damping, their tail set by a slow amplitude loop that holds w1 near 20 mV peak; every source gated off while osc or en is low | vdd vss en osc pbias w1 w2 vref z2 | about 3 uA with osc high (with kbq_comp), none otherwise |
+| kbq_osc | calibration-only conductance at z2: PMOS pairs from w2 against vref whose currents, mirrored into z2, cancel the filter's damping, their tail set by a slow amplitude loop that holds w1 near 20 mV peak, whose control starts at the steering's balance and stops once the negative pair has its whole tail; every source gated off while osc or en is low | vdd vss en osc pbias w1 w2 vref z2 | about 3 uA with osc high (with kbq_comp), none otherwise |
 | kbq_comp | continuous-time comparator: PMOS pair, preamp, latch with a few mV of hysteresis, CMOS output held low while osc or en is low | vdd vss in ref pbias en osc out | 0.63 uA with osc high, none otherwise |
 
 The top level `cells/karbiquad.spice` holds the blocks, C1 (1.46 pF) and C2 (3.65 pF) as MIM
@@ -313,7 +318,7 @@ while the blocks were brought up, except kbq_bias's, which adds to its bring-up 
 | karbiquad/ | Python: raw-file reader, f0 and Q fit, tone amplitudes, THD, integrated noise, picks, and the filter model (`model.py`) |
 | tests/ | pytest, with own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | signoff/ | the six configurations, the locked limits copies and the pending list |
-| crossings/ | the configurations of `make crossings` and `make loop-yield`, outside CI |
+| crossings/ | the configurations of `make crossings`, `make osc-crossings` and `make loop-yield`, outside CI |
 | doc/ | datasheet with the script that writes it and its plots, design review, design notes, the crossings record |
 
 The raw files are read by our own reader (`karbiquad/rawfile.py`) rather than spicelib's
