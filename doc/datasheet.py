@@ -574,12 +574,13 @@ Self-calibration
 
 With ``osc`` high the biquad oscillates at its own natural frequency, and the tuning logic
 (``rtl/kbq_tune.sv``) counts the comparator's rising edges over four periods of a 32.768 kHz
-clock and sets the loop code by successive approximation; ``done`` rises at the end. The
-oscillation runs below the bandpass f0 at the same code, since VDBA2's n input then sits at
-vref; the logic's target count takes the design ratio of {ratio}, measured once at tt. The
-figures below are from the same run: the whole filter in transistors with the logic in
-d_cosim (the tune bench), and the oscillator alone at loop codes 0, 64 and 127 (the osc
-bench).
+clock and sets the loop code by successive approximation; ``done`` rises at the end. A receiver
+calibrates again after its supply or its temperature has moved, since f0 at a fixed code
+follows both. The oscillation runs below the bandpass f0 at the same code, since VDBA2's n
+input then sits at vref; the logic's target count takes the design ratio of {ratio}, measured
+once at tt. The figures below are from the same run: the whole filter in transistors with the
+logic in d_cosim (the tune bench), and the oscillator alone at loop codes 0, 64 and 127 (the
+osc bench).
 
 {tuning}
 

@@ -284,11 +284,12 @@ nearer. It is abandoned, keeping the previous loop code with done and osc low, w
 when a window's count lies below 61 (0.5 MHz) or the window does not close, or on rst_n.
 
 A receiver ties auto high and raises cal once after power-up, with en high and the 32.768 kHz
-clock running, and again whenever its temperature has moved (f0 at a fixed code drifts by 2 to
-4 % between -20 and 85 C). A calibration takes about 1.3 ms, seven windows of four clk periods
-each with its settling, during which the filter oscillates and does not filter; done then
-rises and the filter runs on the loop's code. With auto low the pins code0 to code3 set the
-DAC, as in a part without the logic.
+clock running, and again whenever its supply or its temperature has moved (f0 at a fixed code
+drifts by 2 to 4 % between -20 and 85 C). A calibration takes about 1.3 ms, seven windows of
+four clk periods each with its settling, during which the filter oscillates and does not
+filter; done then rises and the filter runs on the loop's code. With auto low the pins code0
+to code3 set the DAC, as in a part without the logic, and a pin code holds f0 only at the
+supply and temperature at which it was found.
 
 ## Blocks
 
