@@ -38,7 +38,7 @@ crossings:
 	status=$$?; tail -n +1 build/crossings/*.log; exit $$status
 
 # the calibration oscillator at codes 0, 64 and 127 over process, passives, supply and
-# temperature, outside CI: 54 runs of about 7 minutes each
+# temperature, outside CI: 54 runs of 6 to 12 minutes each
 osc-crossings: layout
 	signoff sim crossings/osc.toml grid --corner ss_rc_low,ss_rc_high,tt_rc_low,tt_rc_high,ff_rc_low,ff_rc_high \
 		--at vdd=1.62,1.8,1.98 --at temp=-20,27,85 -j $(or $(CORES),4) --out build/osc_crossings

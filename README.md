@@ -167,7 +167,7 @@ signoff run signoff/kbq_vdba1.toml        # each drawn cell's own run, for its a
                                           # kbq_vdba2, kbq_outbuf and kbq_dac)
 make records                              # the model bench at the seven crossings (outside CI)
 make osc-crossings                        # the calibration oscillator over 54 crossings
-                                          # (outside CI, about 9 CPU-hours)
+                                          # (outside CI, about 8 CPU-hours)
 make loop-yield                           # the tuning loop on 30 mismatch samples at the two
                                           # range-end crossings (outside CI, about 23 CPU-hours)
 make datasheet RUN='...' RECORDS_RUN='...'  # doc/datasheet.rst and its plots, naming both runs
