@@ -178,6 +178,8 @@ xdown_ctl2 ctl ctl pulldown vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.1
 xdown_ctl3 ctl ctl pulldown vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xdown_ctl4 ctl ctl pulldown vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xdown_ref vdd steerref pulldown vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* idle, pulldown sits at vdd with ctl rather than floating a diode's drop below it
+xpulldown_off pulldown run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 cw_pulldown pulldown vss 2f
 
 * PRESET

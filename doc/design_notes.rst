@@ -1120,6 +1120,12 @@ The loop was mended instead, so that w1 does not reach the cycle:
   loop starts inside the steering's range rather than 0.1 to 0.7 V above it, and the
   detector's own start is over before the loop acts.
 
+The replica's source node first floated a diode's drop below ctl while the cell was idle, and
+the model bench's block deck, which holds the idle cell beside the blocks, then ran past its 25
+minutes at ff with res and cap high, -20 C, 1.98 V (``make records``, and again alone), where
+the old cell took 10 minutes (a scratch configuration of the same bench on the old cells). A
+pfet now holds that node at vdd while idle, and the block deck takes 9 minutes there.
+
 An ideal clamp of ctl to steerref +-0.15 V in a scratch copy (a behavioural current source,
 not a circuit) had shown the idea first: the oscillator held 21 to 33 mV at codes 0, 64 and 127
 at tt, ss_cold, ff_hot and this crossing, but still took 22 to 27 us to start here, which the
