@@ -11,6 +11,9 @@ seven crossings:
 - edges: core settling after a 10 ms supply ramp and after a 200 us dip to 0.4 V
 - trim: f0 and Q of all 16 codes, then noise, THD and supply current at the best code
 
+The calibration oscillator runs over a finer grid of its own, in the section "Calibration
+oscillator" below.
+
 Cases
 -----
 
@@ -159,6 +162,46 @@ specification sets at typical only (supply current and the two tuning rows) are 
 
 The record of the run before the repairs (commit 28b89e6, the same benches without the model)
 is in the repository's history.
+
+Calibration oscillator
+----------------------
+
+How fast the biquad grows in osc mode, and so how the amplitude loop starts, depends on the
+process against the passives, on the supply and on the temperature together. ``make
+osc-crossings`` runs the osc bench at loop codes 0, 64 and 127, 100 us each after osc rises,
+at every combination of ss, tt and ff with res and cap low and high, 1.62, 1.8 and 1.98 V,
+and -20, 27 and 85 C: 54 runs of ``crossings/osc.toml`` (the corners give the process and
+passives, and the target's ``--at`` the supply and temperature). Its rows hold w1's settled
+amplitude at 50 mV, the start within the 30 us before the calibration's first window, and one
+cmp edge a cycle.
+
+The record below is from that target on 2026-12-26, five runs at a time beside other runs
+(99 minutes of wall time, 5.8 to 12.4 minutes a run), on the cells of commit 686f410, which
+lack only the idle pull-up on the anti-windup's source node (off while osc is high). 52 runs
+read the last 15 us of each code; at ff with res and cap high and 1.62 V (-20 and 27 C) code 0
+runs at 391 to 392 kHz, 15 us held fewer than five cycles and the bench stopped while w1
+oscillated at 20 mV, so those two ran again over the last 30 us, which the target now uses.
+Each line gives the range over the nine supplies and temperatures and the three codes:
+
+===========  ==============  =====================  ===========  =============  ============
+corner       settled w1      largest cycle of w1    start (us)   calibration-   cmp edges a
+             peak (mV)       after osc rises (mV)                only (uA)      cycle
+===========  ==============  =====================  ===========  =============  ============
+ss_rc_low    22.6 to 28.7    32.5 to 56.1           5.5 to 10.6  4.22 to 5.74   1
+ss_rc_high   21.8 to 27.0    23.3 to 27.0           10.9 to 13.2 3.07 to 4.20   1
+tt_rc_low    23.7 to 29.9    32.0 to 49.9           5.4 to 9.9   3.71 to 5.33   1
+tt_rc_high   22.8 to 28.0    22.8 to 28.0           11.7 to 14.2 2.72 to 3.92   1
+ff_rc_low    24.8 to 31.3    30.3 to 47.8           5.9 to 10.6  3.29 to 5.02   1
+ff_rc_high   23.8 to 29.0    24.0 to 29.1           14.3 to 17.4 2.41 to 3.73   1
+===========  ==============  =====================  ===========  =============  ============
+
+Every oscillation settles at 21.8 to 31.3 mV peak at w1 and starts within 17.4 us, and every
+row of the configuration is met in all 54 runs. The largest cycle anywhere, 56.1 mV, is at
+code 127 with res and cap low (ss, -20 C, 1.62 V), where the biquad grows by itself while the
+preset holds ctl at the balance; the loop brings it down within 5 us of the preset's end. The
+limit cycle of the design notes ("Limit cycle after a late start") swings w1 by 290 mV. The
+frequency after the design ratio errs by -2.28 to +1.61 % over the grid, the worst at code 0
+with res and cap low, as at the sign-off corners (osc_frequency, pending).
 
 Schematic run before the layout
 -------------------------------

@@ -31,7 +31,7 @@ vdd through an RC filter.
 Sources
 -------
 
-Every figure below comes from the CI run of commit 3420161 on a fresh clone (bash .ci/run, 2026-12-25), unless its line says otherwise. The corners are tt
+Every figure below comes from the CI run of commit b7cf44d on a fresh clone (bash .ci/run, 2026-12-26), unless its line says otherwise. The corners are tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
 res and cap low); min and max are over those three, typ is tt. Each figure is tagged:
 
@@ -72,7 +72,7 @@ passband gain            from vinp - vinn, trimmed code                       -1
 f0 at code 0             tuning range                                         483    593     756     kHz    extracted
 f0 at code 15            tuning range                                         1113   1344    1670    kHz    extracted
 supply current, en high  trimmed code                                         11.87  13.50   15.72   uA     extracted
-supply current, en low   DC                                                   0.38   0.47    1.14    nA     extracted
+supply current, en low   DC                                                   0.40   0.50    1.19    nA     extracted
 output noise             0.5 to 2 MHz, trimmed code                           139.2  154.2   171.4   uVrms  extracted
 output noise             the same, model                                      139.6  154.5   171.7   uVrms  model    
 input-referred noise     output noise over the passband gain                  414    476     551     uVrms  extracted
@@ -82,7 +82,7 @@ THD                      the same, model                                      -5
 rejection                0.125 and 8 MHz against 1 MHz, code 8                20.8   24.7    24.7    dB     extracted
 PSRR                     at f0, supply against differential input             52.6   54.2    56.5    dB     extracted
 start-up                 bias within 5 % after a 10 us supply ramp            0.00   0.00    1.05    us     extracted
-enable time              bias within 5 % after en rises                       2.40   2.42    2.71    us     extracted
+enable time              bias within 5 % after en rises                       2.40   2.48    2.71    us     extracted
 turn-on time             out within 2 mV after en rises, en low 1 us to 1 ms  5.5    5.5     6.3     us     extracted
 model f0 error           worst of the 16 codes                                0.74   0.79    0.84    %      model    
 model Q error            worst of the 16 codes                                0.8    1.0     1.0     %      model    
@@ -123,12 +123,13 @@ Self-calibration
 
 With ``osc`` high the biquad oscillates at its own natural frequency, and the tuning logic
 (``rtl/kbq_tune.sv``) counts the comparator's rising edges over four periods of a 32.768 kHz
-clock and sets the loop code by successive approximation; ``done`` rises at the end. The
-oscillation runs below the bandpass f0 at the same code, since VDBA2's n input then sits at
-vref; the logic's target count takes the design ratio of 0.97817, measured once at tt. The
-figures below are from the same run: the whole filter in transistors with the logic in
-d_cosim (the tune bench), and the oscillator alone at loop codes 0, 64 and 127 (the osc
-bench).
+clock and sets the loop code by successive approximation; ``done`` rises at the end. A receiver
+calibrates again after its supply or its temperature has moved, since f0 at a fixed code
+follows both. The oscillation runs below the bandpass f0 at the same code, since VDBA2's n
+input then sits at vref; the logic's target count takes the design ratio of 0.97817, measured
+once at tt. The figures below are from the same run: the whole filter in transistors with the
+logic in d_cosim (the tune bench), and the oscillator alone at loop codes 0, 64 and 127 (the
+osc bench).
 
 ========================  ==================================================  ======  ======  ======  ====  =========
 parameter                 condition                                           min     typ     max     unit  source   
@@ -137,14 +138,18 @@ f0 after calibration      one whole calibration, logic in d_cosim             99
 loop code chosen                                                              15      31      48            extracted
 Q at that code                                                                1.95    2.01    2.08          extracted
 calibration time          osc rising to done rising                           1312    1312    1312    us    extracted
-calibration-only current  mean while osc is high, less that after done        2.87    3.64    5.20    uA    extracted
-oscillation start         to 90 % of its amplitude, loop codes 0, 64 and 127  15.6    21.4    23.5    us    extracted
-oscillation over AC f0    mean of loop codes 0, 64 and 127                    0.9765  0.9782  0.9791        extracted
-frequency error           after the design ratio, worst of those codes        -2.32   -2.05   -1.88   %     extracted
-w1 amplitude              largest of those codes                              23.3    27.7    32.7    mV    extracted
+calibration-only current  mean while osc is high, less that after done        2.87    3.65    5.22    uA    extracted
+oscillation start         to 90 % of its amplitude, loop codes 0, 64 and 127  5.9     9.2     11.3    us    extracted
+oscillation over AC f0    mean of loop codes 0, 64 and 127                    0.9779  0.9793  0.9798        extracted
+frequency error           after the design ratio, worst of those codes        -1.61   -1.41   -1.35   %     extracted
+w1 amplitude              largest of those codes                              22.0    26.2    31.1    mV    extracted
 ========================  ==================================================  ======  ======  ======  ====  =========
 
 .. image:: datasheet_calibration.png
+
+At ff with res and cap high, -20 C and 1.8 V (``signoff/calibration.toml`` in the same run),
+one whole calibration ends on loop code 59 at 986.4 kHz, and the oscillator alone
+at loop code 64 holds 20.4 mV peak at w1 between 170 and 200 us after osc rises.
 
 Over 30 mismatch samples at each of the two range-end crossings (ff, res and cap high, 85 C,
 and ss, res and cap low, -20 C) the loop code nearest 1.0 MHz gives f0 from 990.5 to
@@ -178,14 +183,14 @@ extent), reported and not bound.
 ================================================  ==========
 part                                              area (um2)
 ================================================  ==========
-MIM capacitors, estimate                          18543     
+MIM capacitors, estimate                          18867     
 poly resistors, estimate                          22529     
-kbq_bias, kbq_osc and kbq_comp devices, estimate  5104      
+kbq_bias, kbq_osc and kbq_comp devices, estimate  5259      
 kbq_vdba1, drawn                                  684       
 kbq_vdba2, drawn                                  701       
 kbq_outbuf, drawn                                 250       
 kbq_dac, drawn                                    3614      
-total                                             51425     
+total                                             51904     
 ================================================  ==========
 
 .. image:: layout.png
@@ -195,7 +200,7 @@ Tuning at the crossings (model record)
 
 The model of every code at the seven crossings of ``crossings/karbiquad.toml``, from ``make
 records``, which runs the model bench at each crossing outside CI; this table is from
-make records on commit b1fa41b (2026-12-25). The code is the one that the crossing's own transistor runs pick; the f0 error is
+make records on commit b7cf44d (2026-12-26). The code is the one that the crossing's own transistor runs pick; the f0 error is
 the model's worst over the 16 codes against those runs.
 
 ================  =========================  ====  ========  ====  =========  =============  ============

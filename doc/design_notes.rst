@@ -1122,25 +1122,32 @@ The loop was mended instead, so that w1 does not reach the cycle:
 
 The replica's source node first floated a diode's drop below ctl while the cell was idle, and
 the model bench's block deck, which holds the idle cell beside the blocks, then ran past its 25
-minutes at ff with res and cap high, -20 C, 1.98 V (``make records``, and again alone), where
-the old cell took 10 minutes (a scratch configuration of the same bench on the old cells). A
-pfet now holds that node at vdd while idle, and the block deck takes 9 minutes there.
+minutes at ff with res and cap high, -20 C, 1.98 V (``make records``, and again beside two
+other runs), where the old cell took 10 minutes (a scratch configuration of the same bench on
+the old cells). A pfet now holds that node at vdd while idle, and the block deck takes 9
+minutes there.
 
 An ideal clamp of ctl to steerref +-0.15 V in a scratch copy (a behavioural current source,
 not a circuit) had shown the idea first: the oscillator held 21 to 33 mV at codes 0, 64 and 127
 at tt, ss_cold, ff_hot and this crossing, but still took 22 to 27 us to start here, which the
 preset shortens.
 
-With both, at the same crossing: the hold bench gives 20.4 mV at 1016.5 kHz at code 64
-(ratio 0.987), and one whole calibration ends on loop code 59 at 986.4 kHz with 2.2 uA of
-calibration-only current (``signoff sim signoff/calibration.toml hold`` and ``tune``,
-2026-12-26). At 27 C on the same process and passives, loop codes 0, 40, 64, 80 and 127
-regulate at 21 to 27 mV after 200 us (a scratch configuration with the same cells). The osc bench at tt, ss_cold and ff_hot
-(``signoff sim signoff/karbiquad.toml osc --corner tt,ss_cold,ff_hot -j 3``) starts in 5.9 to
-11.3 us, against 15.6 to 23.5 us before, so osc_start is now met; the ratio at code 0 rose
+With both, on the cells of commit 686f410 (before that pfet), at the same crossing: the hold
+bench gives 20.4 mV at 1016.5 kHz at code 64 (ratio 0.987), and one whole calibration ends on
+loop code 59 at 986.4 kHz with 2.2 uA of calibration-only current (``signoff sim
+signoff/calibration.toml hold`` and ``tune``, 2026-12-26). At 27 C on the same process and
+passives, loop codes 0, 40, 64, 80 and 127 regulate at 21 to 27 mV after 200 us (a scratch
+configuration with the same cells). The osc bench at tt, ss_cold and ff_hot (``signoff sim
+signoff/karbiquad.toml osc --corner tt,ss_cold,ff_hot -j 3``) starts in 5.9 to 11.3 us,
+against 15.6 to 23.5 us before, so osc_start is now met; the ratio at code 0 rose
 from 0.951 to 0.960 to 0.962 to 0.965, since the anti-windup lets the amplitude there settle a
 little lower, and osc_frequency, at -1.64 % worst, stays open. The offstate bench reads 4.87 nA
 at ff_hot with en low and osc high (the same run).
+
+``make osc-crossings`` then ran the oscillator at codes 0, 64 and 127 over 54 crossings of
+process, passives, supply and temperature (doc/crossings.rst): every oscillation settles at
+21.8 to 31.3 mV peak at w1 and starts within 17.4 us, and the largest cycle of w1 anywhere is
+56.1 mV, where the biquad grows by itself during the preset at code 127.
 
 CI time
 -------
@@ -1188,3 +1195,8 @@ them, ended at 29.4 minutes. Not tried yet: a longer maximum step than the tune 
 (it would move the counts), an earlier cal to shorten the 200 us before osc rises, and running
 the DAC's DRC (8 minutes beside the rest in kbq_dac's own configuration) once for all
 configurations.
+
+The run of commit b7cf44d (2026-12-26, fresh clone, empty HOME) adds signoff/calibration.toml
+on two cores, whose whole calibration at ff with res and cap high, -20 C, 1.8 V took 34.5
+minutes beside the rest, and its hold run 15 minutes. The tune bench's three calibrations took
+30 to 32 minutes each, and the whole script took 43 min 5 s and 279 CPU-minutes.

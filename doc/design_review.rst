@@ -158,7 +158,7 @@ rest by hand. R39 was found by a calibration run at a crossing.
      - a slow amplitude loop on the oscillator's tail holds w1 at 20 mV peak; the comparator
        squares w1
      - osc bench (amplitude at w1 and w2, oscillation against AC f0 at loop codes 0, 64 and
-       127, every corner; osc_start and osc_frequency rows). The loop holds 21 to 33 mV at w1,
+       127, every corner; osc_start and osc_frequency rows). The loop holds 18 to 31 mV at w1,
        not 20, and the osc_frequency row stands on the pending list (design notes,
        "Calibration oscillator")
    * - R17
@@ -171,7 +171,7 @@ rest by hand. R39 was found by a calibration run at a crossing.
      - osc bench (ratio per code and corner; the design ratio 0.97817 in benches/core.spice
        gives a target count of 119); the tune bench (benches/tune.py, one whole calibration
        with the logic in d_cosim) meets tune_f0 at every corner in the CI run of commit
-       3420161: 992.0, 992.0 and 997.1 kHz at tt, ss_cold and ff_hot (loop codes 31, 48
+       b7cf44d: 992.0, 992.0 and 997.1 kHz at tt, ss_cold and ff_hot (loop codes 31, 48
        and 15)
    * - R18
      - vref alone cannot give 30 dB of supply rejection: with the vref path removed the other
@@ -179,7 +179,7 @@ rest by hand. R39 was found by a calibration run at a crossing.
      - serious
      - a path-share bench lifts every path alone; the non-vref paths are budgeted at -41 dB
      - paths bench (printed shares, doc/design_notes.rst); trim (psrr row, every corner:
-       54.2, 52.6 and 56.5 dB in the CI run of commit 3420161)
+       54.2, 52.6 and 56.5 dB in the CI run of commit b7cf44d)
    * - R19
      - A calibration with auto low searches blind: the mux follows auto, every window counts
        the pins' code, and the loop ends at its top code (2.2 MHz at tt).
@@ -217,8 +217,8 @@ rest by hand. R39 was found by a calibration run at a crossing.
      - moderate
      - seven windows with R22's reuse, 1.28 ms
      - logic bench (calibration time 1312 us: a window's close is checked one clk edge later
-       than planned, 43 periods); tune bench in the CI run of commit 3420161 (1312 us from
-       osc rising to done at every corner; each run 23 minutes alone at tt, 32 to 33 minutes
+       than planned, 43 periods); tune bench in the CI run of commit b7cf44d (1312 us from
+       osc rising to done at every corner; each run 23 minutes alone at tt, 30 to 32 minutes
        in CI, the README's CI table)
    * - R24
      - Supply rejection stays below 30 dB at ss_cold (28.6 dB) with vref from the bias: the
@@ -329,9 +329,9 @@ rest by hand. R39 was found by a calibration run at a crossing.
        block deck starts from code 8's levels with 7-point sweeps), and the loop-trim search
        of the yield run takes six codes a sample instead of about 21
        (doc/design_notes.rst, "DC sweeps in the kit's HSPICE mode")
-     - CI run time, per configuration in the README: 45 min 58 s in the run of commit
-       3420161, over the 30 minutes, the three whole calibrations of the tune bench setting
-       the end (doc/design_notes.rst, "CI time")
+     - CI run time, per configuration in the README: 43 min 5 s in the run of commit
+       b7cf44d, over the 30 minutes, the whole calibrations setting the end
+       (doc/design_notes.rst, "CI time")
    * - R36
      - The block rows miss most layout errors. Added capacitance on VDBA2's control and
        mirror nodes damps its DFVF loop, so its peaking falls while its lag grows and Q rises;

@@ -33,8 +33,8 @@ output driver and the DAC are drawn, and every bench simulates their extraction.
 
 ## Results
 
-The figures are from the CI script run on a fresh clone of commit 3420161 with an empty HOME on
-2026-12-25 (`bash .ci/run`, which runs `signoff run` on the six configurations of
+The figures are from the CI script run on a fresh clone of commit b7cf44d with an empty HOME on
+2026-12-26 (`bash .ci/run`, which runs `signoff run` on the seven configurations of
 `signoff/`). Its verdicts, its times and what it left open are below the table. The four
 drawn cells (VDBA1, VDBA2, the output driver and the DAC) are extracted in every bench, and
 kbq_bias, kbq_osc and kbq_comp are simulated from their schematics; the source column calls
@@ -51,11 +51,11 @@ high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Worst is over the three co
 | output offset sigma, 30 samples | at most 8 mV | 4.26 mV | | four extracted |
 | output level sigma, 30 samples (own row) | at most 8 mV | 6.15 mV | | four extracted |
 | bias settling after a 10 us supply ramp | at most 20 us | 0 us | 1.05 us (ss_cold) | four extracted |
-| bias settling after en rises | at most 20 us | 2.42 us | 2.71 us (ss_cold) | four extracted |
-| out within 2 mV after en rises, worst of en low for 1 us, 5 us and 1 ms (own row) | at most 10 us | 5.48 us | 6.35 us (ff_hot) | four extracted |
+| bias settling after en rises | at most 20 us | 2.48 us | 2.71 us (ss_cold) | four extracted |
+| out within 2 mV after en rises, worst of en low for 1 us, 5 us and 1 ms (own row) | at most 10 us | 5.49 us | 6.31 us (ff_hot) | four extracted |
 | bias settling after a 10 ms ramp, en tied to vdd (own row) | at most 20 us | 0 us | 0 us | four extracted |
-| bias settling after a 200 us dip to 0.4 V, the later of a dip with 1 us and one with 100 ns edges (own row) | at most 20 us | 7.40 us | 7.40 us (tt) | four extracted |
-| forward bias of a quiet-well p+ diffusion over the ramp and both dips (own row, pending) | at most 300 mV | 527 mV | 534 mV (ss_cold) | four extracted |
+| bias settling after a 200 us dip to 0.4 V, the later of a dip with 1 us and one with 100 ns edges (own row) | at most 20 us | 7.78 us | 7.78 us (tt) | four extracted |
+| forward bias of a quiet-well p+ diffusion over the ramp and both dips (own row, pending) | at most 300 mV | 524 mV | 534 mV (ss_cold) | four extracted |
 | Q at code 8, 30 mismatch samples (own row) | every sample 1.7 to 2.3 | 1.80 to 2.12 | | four extracted |
 | f0 at code 8, 30 mismatch samples, sigma over mean (own row, pending) | at most 3 % (target) | 5.06 % | | four extracted |
 | f0 at the best loop code, 30 mismatch samples at each range-end crossing (own row, `signoff/yield.toml`) | every sample 960 to 1040 kHz | | met (SIGNOFF PASS) | four extracted |
@@ -65,15 +65,17 @@ high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Worst is over the three co
 | VDBA1 and VDBA2 gm peaking, each cell alone (block rows, pending until kbq_bias is drawn) | at most 1.0 dB | | 0.002 dB (VDBA1), 0.011 dB (VDBA2, at ff, res and cap high, -20 C) | extracted, bias from its schematic |
 | rejection of 0.125 and 8 MHz tones | at least 18 dB (tt), 14 dB | 24.7 dB | 20.8 dB (ss_cold) | four extracted |
 | tuning span at tt, codes 0 and 15 | 750 and 1350 kHz (stretch) | 593 and 1344 kHz | | four extracted |
-| DC supply current with en low (own row) | at most 10 nA | 0.49 nA | 4.81 nA (ff_hot, osc high with en low) | four extracted |
-| calibration oscillator start, loop codes 0, 64 and 127 (own row, pending) | at most 20 us | 21.4 us | 23.5 us (ff_hot, code 0) | four extracted |
-| oscillation against AC f0 after the design ratio (own row, pending) | within 1 % | -2.05 % | -2.32 % (ff_hot, code 0) | four extracted |
+| DC supply current with en low (own row) | at most 10 nA | 0.50 nA | 4.87 nA (ff_hot, osc high with en low) | four extracted |
+| calibration oscillator start, loop codes 0, 64 and 127 (own row) | at most 20 us | 9.17 us | 11.3 us (ss_cold, code 0) | four extracted |
+| oscillation against AC f0 after the design ratio (own row, pending) | within 1 % | -1.41 % | -1.61 % (ff_hot, code 0) | four extracted |
 | comparator edges a cycle of the oscillation (own rows) | exactly 1 | 1 | 1 | four extracted |
-| calibration-only current, oscillator alone at loop codes 0, 64 and 127 (printed) | budget 3 uA | 3.77 uA | 4.99 uA (ff_hot) | four extracted |
+| calibration-only current, oscillator alone at loop codes 0, 64 and 127 (printed) | budget 3 uA | 3.76 uA | 5.00 uA (ff_hot) | four extracted |
 | comparator current, delay (own rows; delay pending) | 1 uA, 50 ns | 0.63 uA, 186 ns | 0.87 uA (ff_hot), 186 ns (tt) | schematic |
 | f0 after one whole calibration, the logic in d_cosim (tune_f0) | 960 to 1040 kHz | 992.0 kHz (loop code 31) | 992.0 kHz (ss_cold, code 48), 997.1 kHz (ff_hot, code 15) | four extracted |
 | calibration time, osc rising to done (printed) | plan 1.28 ms, budget 2 ms | 1312 us | 1312 us | four extracted |
-| calibration-only current during the calibration (printed) | budget 3 uA | 3.64 uA | 5.20 uA (ff_hot) | four extracted |
+| calibration-only current during the calibration (printed) | budget 3 uA | 3.65 uA | 5.22 uA (ff_hot) | four extracted |
+| f0 after one whole calibration at ff, res and cap high, -20 C, 1.8 V (own row, `signoff/calibration.toml`) | 960 to 1040 kHz | | 986.4 kHz (loop code 59) | four extracted |
+| w1 amplitude 170 to 200 us after osc rises at loop code 64, the same crossing (own row) | at most 50 mV | | 20.4 mV | four extracted |
 | a 1 us en pulse in the first calibration window, logic in d_cosim (own row) | osc low, done low, code kept | met: osc low 76 us after the pulse, loop code 32 | | four extracted |
 | tuning logic: failures and unknown outputs after reset (logic bench, 101 cases) | 0 and 0 | 0 and 0 | | Icarus |
 | tuning logic through the OpenROAD flow: violations, setup and hold slack at slow and fast, 5 % derate | 0, at least 0 ns | 0; 8.90 / 0.54 ns (slow), 9.58 / 0.18 ns (fast) | | routed |
@@ -110,32 +112,35 @@ ss_cold and ff_hot beside the trim bench's 154.2, 139.2 and 171.4, THD of -59.5,
 
 ### The CI run
 
-The run of commit 3420161 ended green: `signoff/yield.toml` in SIGNOFF PASS, and the other
-five configurations in SIGNOFF OPEN, every failed item on the pending list. kbq_vdba1,
-kbq_vdba2, kbq_outbuf and kbq_dac pass DRC in both decks and LVS, and each cell's row is met at
-every corner of its lock, but with kbq_bias (for the DAC and the driver also kbq_osc and
-kbq_comp) from its schematic, which the sign-off does not count until those blocks are drawn.
-In `signoff/karbiquad.toml` 33 of 38 rows passed, among them tune_f0 at the three corners;
-the five open rows are well_forward, comp_delay, f0_mismatch, osc_start and osc_frequency,
+The run of commit b7cf44d ended green: `signoff/yield.toml` and `signoff/calibration.toml` in
+SIGNOFF PASS, and the other five configurations in SIGNOFF OPEN, every failed item on the
+pending list. kbq_vdba1, kbq_vdba2, kbq_outbuf and kbq_dac pass DRC in both decks and LVS, and
+each cell's row is met at every corner of its lock, but with kbq_bias (for the DAC and the
+driver also kbq_osc and kbq_comp) from its schematic, which the sign-off does not count until
+those blocks are drawn.
+In `signoff/karbiquad.toml` 34 of 38 rows passed, among them tune_f0 and osc_start at the
+three corners; the four open rows are well_forward, comp_delay, f0_mismatch and osc_frequency,
 each after three recorded attempts. The four planted faults were caught (three in this
 configuration, one in kbq_vdba1's).
 
 | configuration | wall minutes | CPU minutes |
 |---|---|---|
-| `signoff/kbq_vdba1.toml` | 1.6 | 0.9 |
-| `signoff/kbq_vdba2.toml` | 1.6 | 0.9 |
-| `signoff/kbq_outbuf.toml` | 11.0 | 6.9 |
-| `signoff/kbq_dac.toml` | 13.8 | 9.3 |
-| `signoff/yield.toml` | 29.4 | 42.5 |
-| `signoff/karbiquad.toml` | 45.9 | 217.2 |
+| `signoff/kbq_vdba1.toml` | 1.4 | 0.7 |
+| `signoff/kbq_vdba2.toml` | 1.4 | 0.7 |
+| `signoff/kbq_outbuf.toml` | 11.8 | 6.5 |
+| `signoff/kbq_dac.toml` | 16.2 | 8.9 |
+| `signoff/yield.toml` | 29.0 | 36.8 |
+| `signoff/calibration.toml` | 34.6 | 32.7 |
+| `signoff/karbiquad.toml` | 43.0 | 192.6 |
 
 CPU minutes are user and system time of each `signoff run` with its simulators, from
-`/usr/bin/time` in `.ci/run`. The whole script took 45 min 58 s on 8 cores and 278 CPU-minutes,
-against the 30 minutes planned and the 62 minutes of the run before. The three whole
-calibrations of the tune bench cost it: each took 32 to 33 minutes beside the rest (23 at tt
-alone), and the filter's run ended with them and the planted faults after them (5.6 minutes).
-At about 23 CPU-minutes a run alone, the tune bench is some 70 of the 278 CPU-minutes. The
-design notes ("CI time") say what was cut and what was tried.
+`/usr/bin/time` in `.ci/run`. The whole script took 43 min 5 s on 8 cores and 279 CPU-minutes,
+against the 30 minutes planned and the 46 minutes of the run before. The four whole
+calibrations cost it: the tune bench's three took 30 to 32 minutes each beside the rest (23 at
+tt alone) and the calibration configuration's one 34.5 minutes, and the filter's run ended
+with the tune bench and the planted faults after it (5.5 minutes). At about 23 CPU-minutes a
+calibration alone, the four are some 90 of the 279 CPU-minutes. The design notes ("CI time")
+say what was cut and what was tried.
 
 The crossings of the supply and temperature ranges with the process and passive corners are
 run outside CI by `make crossings`, and doc/crossings.rst records them. `make osc-crossings`
@@ -165,6 +170,7 @@ no simulator; the logic's own bench needs Icarus Verilog (`make sim BENCH=logic`
 make signoff                              # the sign-off run whose figures the datasheet reads
 signoff run signoff/kbq_vdba1.toml        # each drawn cell's own run, for its area (also
                                           # kbq_vdba2, kbq_outbuf and kbq_dac)
+signoff run signoff/calibration.toml      # the calibration at its crossing (also yield.toml)
 make records                              # the model bench at the seven crossings (outside CI)
 make osc-crossings                        # the calibration oscillator over 54 crossings
                                           # (outside CI, about 8 CPU-hours)
@@ -175,13 +181,14 @@ make datasheet RUN='...' RECORDS_RUN='...'  # doc/datasheet.rst and its plots, n
 
 `doc/datasheet.py` writes the datasheet and its plots from those runs; it types in no figure.
 The datasheet in the repository was written from the CI run above (its run folders, read with
-the script's --spec and --blocks options) and from `make records` on commit b1fa41b, whose
-model bench differs from the CI run's only in how its node-set helper is split. Its tuning section gives the closed loop's f0 at the three
-corners, the calibration time and current, the oscillator's ratio to f0, the logic's area and
-leakage from the flow, and a plot of one calibration. `make loop-yield`, the closed loop over
-mismatch, was not run: at about 23 minutes a calibration its 60 runs need some 23 CPU-hours.
-Its stand-in in the datasheet and above is the yield configuration, the loop code nearest
-1.0 MHz over the same samples: 990.5 to 1008.0 kHz in the CI run.
+the script's --spec and --blocks options) and from `make records` on the same commit. Its
+tuning section gives the closed loop's f0 at the three corners, the calibration time and
+current, the oscillator's ratio to f0, the calibration at ff with res and cap high, -20 C and
+1.8 V, the logic's area and leakage from the flow, and a plot of one calibration. `make
+loop-yield`, the closed loop over mismatch, was not run: at about 23 minutes a calibration its
+60 runs need some 23 CPU-hours. Its stand-in in the datasheet and above is the yield
+configuration, the loop code nearest 1.0 MHz over the same samples: 990.5 to 1008.0 kHz in the
+CI run.
 
 ## Sign-off
 
