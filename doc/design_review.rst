@@ -359,8 +359,8 @@ rest by hand. R39 was found by a calibration run at a crossing.
      - kbq_outbuf drawn so (layout/kbq_outbuf.py, its follower at the left edge); the macro's
        extracted offset run is not built yet
    * - R39
-     - At ff, res and cap high, -20 C, 1.8 V, ctl wound past the steering's range during a slow
-       start; w1 entered the biquad's limit cycle and the calibration ended at 524 kHz.
+     - At ff, res and cap high, -20 C, 1.8 V, ctl wound past the steering's range in a slow
+       start; w1 entered the biquad's limit cycle; the calibration ended at 524 kHz.
      - serious
-     - ctl preset to steerref; anti-windup on its pull-down
+     - preset and anti-windup on ctl
      - signoff/calibration.toml; make osc-crossings
