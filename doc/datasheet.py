@@ -45,6 +45,16 @@ class DatasheetError(Exception):
 
 
 # READING THE RUNS
+def printed(folder, name):
+    """Every value that a bench printed under a name in its run folder, in order."""
+    values = []
+    for log in ("command.log", "post.log", "run.log"):
+        path = Path(folder) / log
+        if path.exists():
+            values += [float(v) for n, v in FIGURE.findall(path.read_text()) if n == name]
+    return values
+
+
 class Run:
     def __init__(self, spec, blocks):
         self.spec = Path(spec)
@@ -68,11 +78,7 @@ class Run:
 
     def figure(self, bench, name, corner, index=-1):
         """The value that a bench printed under a name at a corner, by default its last."""
-        values = []
-        for log in ("command.log", "post.log", "run.log"):
-            path = self.folder(bench, corner) / log
-            if path.exists():
-                values += [float(v) for n, v in FIGURE.findall(path.read_text()) if n == name]
+        values = printed(self.folder(bench, corner), name)
         if not values:
             raise DatasheetError(f"{bench} printed no {name} at {corner}")
         return values[index]
@@ -226,15 +232,16 @@ def crossing_calibration(blocks):
     run of signoff/calibration.toml."""
     figures = {}
     for bench, names in (("tune", ("f0_khz", "loop_code")), ("hold", ("amplitude_w1_mv",))):
-        logs = list((Path(blocks) / "calibration" / "spec" / bench).glob("*/command.log"))
-        if len(logs) != 1:
-            raise DatasheetError(f"{len(logs)} runs of {bench} in the calibration configuration, "
+        folders = [path for path in (Path(blocks) / "calibration" / "spec" / bench).glob("*")
+                   if path.is_dir()]
+        if len(folders) != 1:
+            raise DatasheetError(f"{len(folders)} runs of {bench} in the calibration configuration, "
                                  "not 1: run `signoff run signoff/calibration.toml`")
-        printed = dict(FIGURE.findall(logs[0].read_text()))
         for name in names:
-            if name not in printed:
+            values = printed(folders[0], name)
+            if not values:
                 raise DatasheetError(f"{bench} printed no {name} in the calibration configuration")
-            figures[name] = float(printed[name])
+            figures[name] = values[-1]
     return figures
 
 
